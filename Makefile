@@ -9,7 +9,7 @@ NET := build/netlist
 LEAVES := ota cap_array mdac_sw comparator bias cmref clkgen swdrv
 GENERATED := xschem/cap_array.sch xschem/mdac_sw.sch xschem/swdrv.sch
 
-.PHONY: all views netlists rtl gl gl_check convert test tests signoff clean
+.PHONY: all views netlists rtl gl gl_check convert test tests signoff crossings mismatch clean
 all: views convert
 
 views: netlists rtl gl
@@ -73,6 +73,23 @@ signoff: views
 convert: views
 	signoff sim signoff/adc.toml dc_codes --corner tt
 	@grep '^conversion ' build/signoff/adc.sim.dc_codes/spec/dc_codes/tt/run.log
+
+# Outside CI (Tolvern specification, section Verification requirements): each block's shortest
+# bench at the crossings of benches/crossings.toml, and the MDAC gain and the comparator levels
+# over 20 mismatch samples at typical (signoff's fixed seeds). Results: doc/crossings.md.
+# Each run is one bench at one corner; XJOBS of them at once.
+XJOBS ?= 2
+XOUT ?= build/crossings
+CROSSINGS := slow_cold,fast_hot_low,tt_pass_wcs,tt_pass_bcs
+crossings: views
+	signoff sim benches/crossings.toml ota_gain mdac_gain loop comparator_levels startup convert2 \
+	  --corner $(CROSSINGS) -j $(XJOBS) --out $(XOUT)/all
+	signoff sim benches/crossings.toml ota_gain mdac_gain loop --corner slow_hot_low -j $(XJOBS) \
+	  --out $(XOUT)/slow_hot_low
+
+mismatch: views
+	signoff sim signoff/adc.toml mdac_gain comparator_levels --corner tt --samples 20 -j $(XJOBS) \
+	  --out $(XOUT)/mismatch
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-* comparator_levels: decision levels, decision time and power of the comparator
+* Tolvern -- comparator_levels: decision levels, decision time and power of the comparator
 *
 * Two instances as in the converter: XU (upper, REFP->REFP, level +Vref/4) tracks its residue
 * inputs RESP/RESN, XL (lower, REFP/REFN swapped, level -Vref/4) tracks its converter inputs
@@ -27,6 +27,8 @@
 
 .param vtu=0.15 vtl=-0.15 pru=-0.3 prl=0.3 lzv=0
 .param vcmv=0.6 vrefp=0.9 vrefn=0.3
+* the residue's common mode: the OTA's output sits at VCMO, 0.55 V (cmref); the input's at 0.6 V
+.param vcmr=0.55
 .csparam vddc={vdd}
 
 * supplies: cell supply through 1 Ohm with 10 pF of decoupling (current measured in Vdd),
@@ -72,8 +74,8 @@ Vlzn lzn_s 0 {(1-lzv)*vdd}
 Rlzn lzn_s lz_n 1k
 
 * signals through 1 kOhm: test value from 252 ns (inside A1), preset value before
-Vup su_p 0 PWL(0 {vcmv+(vtu+pru)/2} 150n {vcmv+(vtu+pru)/2} 152n {vcmv+vtu/2})
-Vun su_n 0 PWL(0 {vcmv-(vtu+pru)/2} 150n {vcmv-(vtu+pru)/2} 152n {vcmv-vtu/2})
+Vup su_p 0 PWL(0 {vcmr+(vtu+pru)/2} 150n {vcmr+(vtu+pru)/2} 152n {vcmr+vtu/2})
+Vun su_n 0 PWL(0 {vcmr-(vtu+pru)/2} 150n {vcmr-(vtu+pru)/2} 152n {vcmr-vtu/2})
 Rup su_p resp_u 1k
 Run su_n resn_u 1k
 Vuop uo_p 0 {vcmv-vtu/2}
@@ -84,8 +86,8 @@ Vlp sl_p 0 PWL(0 {vcmv+(vtl+prl)/2} 150n {vcmv+(vtl+prl)/2} 152n {vcmv+vtl/2})
 Vln sl_n 0 PWL(0 {vcmv-(vtl+prl)/2} 150n {vcmv-(vtl+prl)/2} 152n {vcmv-vtl/2})
 Rlp sl_p vinp_l 1k
 Rln sl_n vinn_l 1k
-Vlop lo_p 0 {vcmv-vtl/2}
-Vlon lo_n 0 {vcmv+vtl/2}
+Vlop lo_p 0 {vcmr-vtl/2}
+Vlon lo_n 0 {vcmr+vtl/2}
 Rlop lo_p resp_l 1k
 Rlon lo_n resn_l 1k
 

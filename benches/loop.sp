@@ -1,36 +1,18 @@
-* loop: phase margin of the MDAC core's differential and common-mode loops in every feedback
-* configuration of a cycle
-*
-* mdac_core on transistors, its switch gates held static in each state below (gates at VDD
-* or 0 from ideal sources: an ac analysis has no edges). The loops are broken at the core's
-* own pairs: the differential loop between the summing nodes SUMP/SUMN and the OTA inputs
-* OTA_INN/OTA_INP, the common-mode loop between the CMFB sense CMS and its control CMC; each
-* by Tian's method (a voltage and a current injection, benches/loop_pm.ctl).
-* Operating point: with the clocks frozen the capacitors give the summing nodes no DC path,
-* so bench-only resistors of 1 GOhm stand beside them, in the capacitors' ratio (Cs = Cf:
-* equal resistors): Rf from each summing node to its own output (across Cf), Rs from each
-* summing node to a bench source at VCM's 0.6 V -+ vres/2 (across Cs). They hold the output
-* difference at vres and, through the CMFB, the output common mode at VCMO; their corner,
-* 1/(2 pi 1 GOhm 250 fF), is 0.64 kHz, far below any crossover. The deck checks that point
-* (within 10 mV) in every state.
-* States (name: configuration, as in the converter's cycle; held residue zero, +0.6 V or
-* -0.6 V differential, the holding set's digit 0, +1 or -1 to match):
-*   amp_a_*    phase B of cycles 1, 3, 5, 7: set A amplifies (CONN, Cf to OUT, DAC), set B
-*              resets, the comparators track OUT (their input capacitors on OUT)
-*   amp_b_*    phase B of 2, 4, 6, 8: set B amplifies, set A resets
-*   hold_a_x_* phase A of 2: set A holds, set B samples OUT crossed (its 500 fF a side on
-*              OUT), the comparators latch
-*   hold_b_*   phase A of 3, 5, 7: set B holds, set A samples OUT straight
-*   hold_a_s_* phase A of 4, 6, 8: set A holds, set B samples OUT straight
-*   idle       phase B of 9 and 0: the OTA in unity gain through the idle switches, set A
-*              tracks VIN, set B resets
-* Figures (loop_pm.ctl): per state STATE_vocm, STATE_vod, STATE_dm_pm_deg, STATE_dm_ugf_mhz,
-* STATE_dm_gain_db and the same for cm; the worst over the amplify and hold states as
-* dm_pm_deg, cm_pm_deg, with ugf_mhz (lowest differential crossover) and loop_gain_db
-* (lowest differential loop gain at 1 Hz); the idle state's margins as idle_dm_pm_deg and
-* idle_cm_pm_deg, outside the worst (the rows judge the amplify-phase loops).
+* Tolvern -- loop: phase margins of the MDAC core's differential and common-mode loops, each feedback configuration
+* mdac_core on transistors, biased from the bias block (R13), its switch gates held static in
+* each state (an ac analysis has no edges); loops broken at the core's pairs (SUMP/SUMN against
+* OTA_INN/OTA_INP; CMS against CMC) by Tian's method (benches/loop_pm.ctl). States: amplify
+* (amp_a_*, amp_b_*), hold while the other set samples (hold_a_x_*: set B crossed in 2A;
+* hold_b_*, hold_a_s_*: straight), the unity-gain idle (idle: 9B and 0B), with held residues
+* zero, +0.6 V and -0.6 V (the holding set's digit to match).
+* Figures: per state STATE_vocm, STATE_vod, STATE_dm_pm_deg, STATE_dm_ugf_mhz, STATE_dm_gain_db
+* and the same for cm; the worst over every state, the idle included (R14), as dm_pm_deg and
+* cm_pm_deg, with ugf_mhz (lowest crossover) and loop_gain_db (lowest at 1 Hz); iota_ua.
 
 .param vcmv=0.6 vrefpv=0.9 vrefnv=0.3
+* bench-only DC paths (Design review of the Tolvern plan, R8): 1 GOhm beside each capacitor,
+* in their ratio (Cs = Cf), corner 0.64 kHz, far below any crossover; the operating point is
+* checked within 10 mV of VCMO and the held residue in every state
 .param rdc=1g
 .csparam nstates=16 loop_fstart=1 loop_fstop=10e9 loop_ppd=20 loop_oktol=10e-3
 
@@ -43,9 +25,11 @@ Rrp vrp_s vrefp 10
 Vrn vrn_s 0 {vrefnv}
 Rrn vrn_s vrefn 10
 Xcm vdd 0 vrefp vrefn vcm vcmi vcmo cmref
-Vbsup vb_s 0 {vdd}
-Ibias vb_s ibias 10u
-Rbias vb_s ibias 10meg
+* IBIAS from the converter's own bias block on the macro's supply, as in tolvern_adc (its
+* IOTA: about 10 uA at tt, 6.9 uA at ss_cold, 15.2 uA at ff_hot by the start-up bench)
+Xbias vdd 0 iota bias
+* 0 V source that reads IOTA (printed as iota_ua)
+Viota iota ibias 0
 * input at the common mode, behind 100 ohm (tracked by set A in the idle state only)
 Vvin vin_s 0 {vcmv}
 Rinp vin_s vinp 100
@@ -144,8 +128,16 @@ Ibc 0 cms dc 0 ac 0
 * bench-only DC paths (1 GOhm, Cs = Cf) and the held residue's sources
 Rfp sump outp {rdc}
 Rfn sumn outn {rdc}
-Bhp hp 0 v=vcmv - 0.5*v(vres)
-Bhn hn 0 v=vcmv + 0.5*v(vres)
+* DC servo of the held residue (bench only): the switches' off paths to the summing nodes
+* leak against the 1 GOhm paths when hot (vod 0.5825 V for 0.6 V at ff 85 C 1.08 V; 2.2 mV
+* off with 100 MOhm: a conductance, not the OTA's gain), so an integrator moves both residue
+* sources until the output difference is vres, by at most about 0.1 V (beyond that the
+* operating-point check still fails); 1e9 F holds its node still at every ac frequency
+Bsv 0 sv i=1e-6*(v(vres) - v(outp,outn))
+Csv sv 0 1e9
+Rsv sv 0 1e12
+Bhp hp 0 v=vcmv - 0.5*v(vres) - 0.05*tanh(v(sv)/0.1)
+Bhn hn 0 v=vcmv + 0.5*v(vres) + 0.05*tanh(v(sv)/0.1)
 Rsp sump hp {rdc}
 Rsn sumn hn {rdc}
 * the references the operating-point check reads
@@ -173,18 +165,24 @@ XCkn1  ckn vcm cap_cmim w=5.66e-6 l=5.66e-6 m=1
 XCkn2  ckn vcm cap_cmim w=5.66e-6 l=5.66e-6 m=1
 
 * starting guesses for the operating point (see mdac_gain)
-.nodeset v(outp)=0.6 v(outn)=0.6 v(sump)=0.6 v(sumn)=0.6 v(cms)=0.6 v(cmc)=0.6
+.nodeset v(outp)=0.55 v(outn)=0.55 v(sump)=0.6 v(sumn)=0.6 v(cms)=0.55 v(cmc)=0.55
 .nodeset v(ota_inp)=0.6 v(ota_inn)=0.6
-.nodeset v(xdut.xota.xp)={vdd-0.43} v(xdut.xota.xn)={vdd-0.43} v(xdut.xota.vl)={vdd-0.45}
-.nodeset v(xdut.xota.vld)={vdd-0.45} v(xdut.xota.vcp)={vdd-0.64} v(xdut.xota.s3p)={vdd-0.17}
-.nodeset v(xdut.xota.s3n)={vdd-0.17} v(xdut.xota.tail)=0.25 v(xdut.xota.tcm)=0.23
-.nodeset v(xdut.xota.vn2)=0.3 v(xdut.xota.vcn)=0.84 v(xdut.xota.d1p)=0.44 v(xdut.xota.d1n)=0.44
+.nodeset v(xdut.xota.xp)={vdd-0.40} v(xdut.xota.xn)={vdd-0.40} v(xdut.xota.vl)={vdd-0.39}
+.nodeset v(xdut.xota.vld)={vdd-0.38} v(xdut.xota.vcp)={vdd-0.54} v(xdut.xota.s3p)={vdd-0.14}
+.nodeset v(xdut.xota.s3n)={vdd-0.14} v(xdut.xota.tail)=0.23 v(xdut.xota.tcm)=0.19
+.nodeset v(xdut.xota.vn2)=0.3 v(xdut.xota.vcn)=0.73 v(xdut.xota.d1p)=0.42 v(xdut.xota.d1n)=0.42
 
 .control
 set noaskquit
 * the states in the order of vst, and which count in the worst (1) or stand apart (0)
 set loop_states = ( amp_a_zero amp_a_pos amp_a_neg amp_b_zero amp_b_pos amp_b_neg hold_a_x_zero hold_a_x_pos hold_a_x_neg hold_b_zero hold_b_pos hold_b_neg hold_a_s_zero hold_a_s_pos hold_a_s_neg idle )
-set loop_judged = ( 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 )
+set loop_judged = ( 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 )
 .endc
 .include benches/loop_pm.ctl
+.control
+* the bias block's current into the OTA, at the last state's operating point
+op
+let iota_ua = 1e6*i(viota)
+echo "iota_ua = $&iota_ua"
+.endc
 .end

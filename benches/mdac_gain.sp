@@ -1,43 +1,14 @@
-* mdac_gain: gain of the MDAC core's two capacitor sets, fitted over the full residue range
-*
-* mdac_core on transistors, its switch gates driven through kit cells from phase sources with
-* 0.5 ns edges. The gate logic is the switch driver's (swdrv): each control from the
-* sequencer ANDed with its phase, the amplify-to-hold joins gapless, the top plates on the
-* early phases, and the gates the driver derives from the in-loop gate (Cf to OUT, the DAC)
-* made from it by the same kit cells. Cycles of 400 ns, phase A = CLK high, phase B = CLK
-* low, 195 ns each between non-overlapping edges; the controls of each cycle as the
-* sequencer (tolvern_seq) sets them. Set A comes out of the OTA's unity-gain idle (9B to the
-* end of 1A) into 1B; set B samples the output crossed in 2A and amplifies in 2B, the
-* largest output step (R2); each set then holds while the other samples (R1).
-* Digits come from the RSD decision on the real residue: two ideal comparators at +-Vref/4
-* (on VIN for d1, on OUT after), latched at each CLK rising edge, held per set as the
-* switch driver holds them, set B's negated in cycles 2 and 3. The comparators' input
-* capacitors load VIN and OUT while they track, as in the converter.
-* Conversions: nshort short ones, cycles 9B, 0, 1, 2 and 3A (4 cycles: the gain points of
-* both sets), then nfull full ones, cycles 9B, 0 .. 7 and 8A (9 cycles: also the cycles 3
-* to 7 that the cycle-1 offset is judged against). Each skips from its last phase A to the
-* next conversion's 9B, as the converter goes from 9A to 9B: out of a hold into the idle.
-* Inputs: vin0 and vin3 are the centres of codes 508 and 3, whose cycle-1 residues of about
-* +-0.58 V are held for set B's crossed transfer (R2); vin1 (d1 = -1) and vin2 (d1 = 0) fill
-* the range of both sets. vin3 is the full conversion, whose cycle 2 is the datasheet's
-* transient plot of code 3.
-* Figures (benches/gain_fit.ctl): gain_err_pct (worst set and reading, in % of the ideal
-* gain 2), gain_a, gain_b, fit_resid_pct, cycle1_offset_mv, and each fit's gain and offset.
-*
-* Timing within a cycle (from the CLK rising edge at tc; every source edge 0.5 ns):
-*   Be falls tc, B falls tc+1n, Ae and A rise tc+6n,
-*   Ae falls tc+200n, A falls tc+201n, Be and B rise tc+206n.
-* The early phases lead only where a phase ends, where bottom-plate sampling needs it; at
-* the start of a phase they rise with it (clkgen's lead there, about 1.5 ns, changes which
-* switch of a set closes first and saves a burst of time steps at every edge).
-* Slot s (a cycle of the bench) starts at t0 + s tcyc; conversion k starts at slot 4 k while
-* k < nshort. The transient starts from an operating point in cycle 9B (idle, set A tracking
-* vin0). The controls change as the sequencer, clocked by PH_A, changes them: those for a
-* phase B where PH_A has risen (tc+6.5n), those for a phase A where it has fallen
-* (tc+201.5n), each while the phase it gates is low; these instants are the corners of the
-* PH_A source, so the solver has a time point at each step of a control. Input k is
-* applied 100 ns into cycle 1A of conversion k-1 (5 ns edge).
-* Time steps: 20 ns at most; the edges set the step (about 90 % of the time points).
+* Tolvern -- mdac_gain: gain of the MDAC core's two capacitor sets, fitted over the full residue range
+* mdac_core on transistors, biased from the bias block, VCM/VCMI/VCMO from cmref, its switch
+* gates from kit cells as in swdrv; set A from the unity-gain idle into 1B, set B through the
+* crossed cycle-2 transfer from +-0.58 V held (Design review of the Tolvern plan, R1, R2, R5,
+* R13). Figures (benches/gain_fit.ctl): gain_err_pct (worst set and reading, % of 2), gain_a,
+* gain_b, fit_resid_pct, cycle1_offset_mv, each fit's gain and offset; iota_ua.
+* Conversions: nshort short ones (cycles 9B to 3A: the gain points of both sets), then nfull
+* full ones (9B to 8A: the cycles 3 to 7 the cycle-1 offset is judged against); each skips
+* from its last phase A to the next 9B, out of a hold into the idle, as the converter does.
+* Inputs: vin0 and vin3, the centres of codes 508 and 3 (cycle-1 residues of about +-0.58 V for
+* set B's crossed transfer); vin1 (d1 = -1) and vin2 (d1 = 0) fill the range of both sets.
 
 .param tcyc=400n t0=200n
 .param vrefpv=0.9 vrefnv=0.3 vcmv=0.6
@@ -62,10 +33,11 @@ Vrn vrn_s 0 {vrefnv}
 Rrn vrn_s vrefn 10
 * VCM, VCMI, VCMO from the converter's own resistive reference
 Xcm vdd 0 vrefp vrefn vcm vcmi vcmo cmref
-* IBIAS: 10 uA into the pin from a separate rail, 10 MOhm source impedance (the bias block's IOTA)
-Vbsup vb_s 0 {vdd}
-Ibias vb_s ibias 10u
-Rbias vb_s ibias 10meg
+* IBIAS from the converter's own bias block on the macro's supply, as in tolvern_adc (its
+* IOTA: about 10 uA at tt, 6.9 uA at ss_cold, 15.2 uA at ff_hot by the start-up bench)
+Xbias vdd 0 iota bias
+* 0 V source that reads IOTA (printed as iota_ua)
+Viota iota ibias 0
 
 * input: differential about VCM's nominal 0.6 V, each side behind 100 ohm; input k from
 * 100 ns into slot 1 of conversion k-1 (slot 4 (k-1) + 1)
@@ -78,6 +50,12 @@ Rinp vinp_s vinp 100
 Rinn vinn_s vinn 100
 
 * ---------------------------------------------------------------- phases
+* From the CLK rising edge at tc (every source edge 0.5 ns): Be falls tc, B falls tc+1n, Ae and
+* A rise tc+6n; Ae falls tc+200n, A falls tc+201n, Be and B rise tc+206n. The early phases lead
+* only where a phase ends (bottom-plate sampling); at a phase's start they rise with it, which
+* saves a burst of time steps at every edge. Slot s starts at t0 + s tcyc; the transient starts
+* from an operating point in cycle 9B (idle, set A tracking vin0); 20 ns maximum step (within
+* 0.002 % of a 5 ns run).
 Vpa  pha  0 pulse(0 {vdd} {t0+6n} 0.5n 0.5n 194.5n {tcyc})
 Vpae phae 0 pulse(0 {vdd} {t0+6n} 0.5n 0.5n 193.5n {tcyc})
 Vpb  phb  0 pulse({vdd} 0 {t0+1n} 0.5n 0.5n 204.5n {tcyc})
@@ -95,6 +73,9 @@ Bpb pb 0 v=v(phb)/vdd
 Bpbe pbe 0 v=v(phbe)/vdd
 
 * ---------------------------------------------------------------- sequencer controls
+* The controls change as the sequencer, clocked by PH_A, changes them: those for a phase B at
+* tc+6.5n, those for a phase A at tc+201.5n, each while the phase it gates is low; these are
+* corners of the PH_A source, so the solver has a time point at each step of a control.
 * cycle counters: cb, the converter cycle whose phase-B controls are in force; ca, the same
 * for phase A. slotc(n, ph) is the cycle of slot n in phase A (ph = 0) or B (ph = 1): a short
 * conversion's slots are cycles 0, 1, 2 and (3A, 9B); a full one's 0 .. 7 and (8A, 9B).
@@ -254,11 +235,11 @@ Xdut vdd 0 vinp vinn vrefp vrefn vcm vcmi vcmo ibias outp outn
 * starting guesses for the operating point (the OTA in unity gain; the PMOS-side nodes
 * follow VDD across the corners): without them the point is found only by gmin or source
 * stepping, in thousands of iterations
-.nodeset v(outp)=0.6 v(outn)=0.6 v(sump)=0.6 v(sumn)=0.6 v(cmfb)=0.6
-.nodeset v(xdut.xota.xp)={vdd-0.43} v(xdut.xota.xn)={vdd-0.43} v(xdut.xota.vl)={vdd-0.45}
-.nodeset v(xdut.xota.vld)={vdd-0.45} v(xdut.xota.vcp)={vdd-0.64} v(xdut.xota.s3p)={vdd-0.17}
-.nodeset v(xdut.xota.s3n)={vdd-0.17} v(xdut.xota.tail)=0.25 v(xdut.xota.tcm)=0.23
-.nodeset v(xdut.xota.vn2)=0.3 v(xdut.xota.vcn)=0.84 v(xdut.xota.d1p)=0.44 v(xdut.xota.d1n)=0.44
+.nodeset v(outp)=0.55 v(outn)=0.55 v(sump)=0.6 v(sumn)=0.6 v(cmfb)=0.55
+.nodeset v(xdut.xota.xp)={vdd-0.40} v(xdut.xota.xn)={vdd-0.40} v(xdut.xota.vl)={vdd-0.39}
+.nodeset v(xdut.xota.vld)={vdd-0.38} v(xdut.xota.vcp)={vdd-0.54} v(xdut.xota.s3p)={vdd-0.14}
+.nodeset v(xdut.xota.s3n)={vdd-0.14} v(xdut.xota.tail)=0.23 v(xdut.xota.tcm)=0.19
+.nodeset v(xdut.xota.vn2)=0.3 v(xdut.xota.vcn)=0.73 v(xdut.xota.d1p)=0.42 v(xdut.xota.d1n)=0.42
 
 * ---------------------------------------------------------------- comparator input load
 * the two comparators' input capacitors (8 units of 2x2 um cap_cmim each, about 50 fF) seen
@@ -284,8 +265,12 @@ XCkn2  ckn vcm cap_cmim w=5.66e-6 l=5.66e-6 m=1
 
 .control
 set noaskquit
-save outp outn vinp vinn vrefp vrefn da db
+save outp outn vinp vinn vrefp vrefn da db i(viota)
 tran 1n $&tstopc 0 20n
+* the bias block's current into the OTA at the operating point
+let iota_op = 1e6*i(viota)
+let iota_ua = iota_op[0]
+echo "iota_ua = $&iota_ua"
 .endc
 .include benches/gain_fit.ctl
 .end

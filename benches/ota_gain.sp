@@ -1,8 +1,9 @@
-* ota_gain: open-loop DC gain of the MDAC OTA at output 0 and +-0.32 V a side, and its supply current
-* Design bench. signoff supplies models, temperature, .param vdd and the cell netlist.
+* Tolvern -- ota_gain: open-loop DC gain of the MDAC OTA at output 0 and +-0.32 V a side, and its current
+* Design bench (no locked row; budget >= 80 dB, Tolvern architecture, section Blocks). The OTA takes
+* IBIAS from the converter's bias block and VCMO from its common-mode reference, as in tolvern_adc.
 * How the gain is read: for DC the OTA sits in unity-gain feedback through 1 GH inductors (OUTP -> INN,
 * OUTN -> INP), with a DC source vofs in series on each side, so that V(OUTP)-V(OUTN) = 2*vofs and both
-* inputs sit at the output common mode (0.6 V): a true operating point at 0, +0.64 V and -0.64 V
+* inputs sit at the output common mode (VCMO): a true operating point at 0, +0.64 V and -0.64 V
 * differential. For AC the inductors are open and 1 F capacitors couple a 1 V differential source into
 * the inputs; the gain is |V(OUTP)-V(OUTN)| / |V(INP)-V(INN)| at 1 Hz (below the open-loop pole at the
 * kHz level, far above the LC corner), read at the OTA's own pins.
@@ -14,17 +15,21 @@
 * the OTA's schematic netlist (part of mdac_core, not a cell of its own in the configuration)
 .include build/netlist/ota.spice
 
-* supply behind 1 ohm; iq is the current of this source (the cell's VDD pin only)
+* supply behind 1 ohm; iq is the current of the OTA's VDD pin only (vq), the bias block apart
 vsup vdd_s 0 {vdd}
 rsup vdd_s vdd 1
+vq vdd vdd_ota 0
 vss vss 0 0
-* IBIAS: 10 uA into the pin from a separate rail, 10 MOhm source impedance (the bias block replaces it in the converter)
-vbsup vb_s 0 {vdd}
-ibias vb_s ibias 10u
-rbias vb_s ibias 10meg
-* VCMO from a resistive reference (5 kOhm)
-vcmo vcmo_s 0 0.6
-rcmo vcmo_s vcmo 5k
+* IBIAS from the converter's own bias block on the same supply, as in tolvern_adc (IOTA about
+* 10 uA at tt, 6.9 uA at ss_cold, 15.2 uA at ff_hot); viota reads it (iota_ua)
+xbias vdd vss iota bias
+viota iota ibias 0
+* VCMO (0.55 V) from the converter's common-mode reference, on 0.9 V and 0.3 V references behind 10 ohm
+vrp vrp_s 0 0.9
+rrp vrp_s vrefp 10
+vrn vrn_s 0 0.3
+rrn vrn_s vrefn 10
+xcm vdd vss vrefp vrefn vcm vcmi vcmo cmref
 * static clocks behind 100 ohm
 vpa pha_s 0 {vdd}
 rpa pha_s pha 100
@@ -49,7 +54,7 @@ cacp acp inp 1
 cacn acn inn 1
 
 * CMS and CMC joined, as in the MDAC core
-x1 vdd vss inp inn outp outn vcmo ibias pha phan phb phbn cm cm ota
+x1 vdd_ota vss inp inn outp outn vcmo ibias pha phan phb phbn cm cm ota
 * DC equivalent of the clocked switched-capacitor sets (see above)
 rscp outp cm 4meg
 rscn outn cm 4meg
@@ -60,8 +65,10 @@ cloadn outn 0 0.8p
 .control
 set noaskquit
 op
-let iq = -i(vsup)*1e6
+let iq = i(vq)*1e6
 echo "iq_ua = $&iq"
+let iota = i(viota)*1e6
+echo "iota_ua = $&iota"
 let vib = v(ibias)
 echo "vibias = $&vib"
 let vcm = (v(outp)+v(outn))/2

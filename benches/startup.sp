@@ -1,4 +1,4 @@
-* Tolvern bias start-up bench: bias and cmref from a supply ramp of 1 us and of 1 ms
+* Tolvern -- startup: bias and cmref from a supply ramp of 1 us and of 1 ms
 *
 * Figures (signoff row bias_startup judges settle_us):
 *   settle_us       worst over the bias currents and both ramps: time from the end of the
@@ -6,7 +6,7 @@
 *   settle_us_1us, settle_us_1ms   the same for each ramp
 *   iota_ua         IOTA at the end of the 1 ms ramp run
 *   ibias_total_ua  supply current of the bias block at the end of the 1 ms ramp run
-*   cm_err_mv       worst DC error of VCM, VCMI, VCMO from 0.6 V at the end of both runs
+*   cm_err_mv       worst DC error of VCM, VCMI (0.6 V) and VCMO (0.55 V) at the end of both runs
 *   bias_final_ok   1 if every final current of both runs lies in its window below, else 0;
 *                   settle_us is printed only when it is 1: a bias that never starts has
 *                   final "currents" that are leakage, settled on themselves, and must fail.
@@ -91,7 +91,7 @@ if settle1 < 0
 end
 let e1 = abs(v(vcm)[n] - 0.6)
 let e2 = abs(v(vcmi)[n] - 0.6)
-let e3 = abs(v(vcmo)[n] - 0.6)
+let e3 = abs(v(vcmo)[n] - 0.55)
 let cmerr = e1
 if e2 > cmerr
   let cmerr = e2
@@ -134,7 +134,7 @@ if settle2 < 0
 end
 let e1 = abs(v(vcm)[n] - 0.6)
 let e2 = abs(v(vcmi)[n] - 0.6)
-let e3 = abs(v(vcmo)[n] - 0.6)
+let e3 = abs(v(vcmo)[n] - 0.55)
 if e1 > cmerr
   let cmerr = e1
 end

@@ -4,11 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {Tolvern common-mode reference: three separate rppd dividers from VREFP (0.9 V) to VREFN (0.3 V),
-each a matched pair of equal halves, so each tap sits at (VREFP + VREFN)/2 = 0.6 V at every corner.
+T {Tolvern common-mode reference: three separate rppd dividers from VREFP (0.9 V) to VREFN (0.3 V).
+VCM and VCMI: matched pairs of equal halves, (VREFP + VREFN)/2 = 0.6 V at every corner; VCMO: 7 to 5
+segments of one unit, VREFN + 5/12 (VREFP - VREFN) = 0.55 V at every corner.
 Separate dividers: the sampling-edge charge dumped on VCMI does not reach VCM (DAC zero level,
 comparator common mode) nor VCMO, and each divider is sized for its own load.
-Reference current 29.3 uA at tt (14 + 14 + 1.5 uA; 26.9 uA ss_cold, 32.2 uA ff_hot). Recovery time of a tap after a charge Q:
+Reference current about 30 uA at tt (14 + 14 + 2 uA). Recovery time of a tap after a charge Q:
 t = Rout*C*ln(Q/(C*0.1 mV)), Rout = Rhalf/2.} -400 -560 0 0 0.25 0.25 {}
 C {iopin.sym} -380 -380 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -380 -350 0 0 {name=p2 lab=VSS}
@@ -49,15 +50,18 @@ C {lab_pin.sym} 620 -30 0 0 {name=l11 lab=VCMI}
 C {lab_pin.sym} 620 30 0 0 {name=l12 lab=VSS}
 T {C2: 1.2 pF on VCMI, as C1.} 640 -20 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 1000 -100 0 0 {name=R3a w=0.5e-6 l=47.98e-6 model=rppd body=VSS spiceprefix=X b=7 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -100 0 0 {name=R3a w=0.5e-6 l=47.98e-6 model=rppd body=VSS spiceprefix=X b=6 m=1}
 C {lab_pin.sym} 1000 -130 0 0 {name=l13 lab=VREFP}
 C {lab_pin.sym} 1000 -70 0 0 {name=l14 lab=VCMO}
-C {sg13g2_pr/rppd.sym} 1000 50 0 0 {name=R3b w=0.5e-6 l=47.98e-6 model=rppd body=VSS spiceprefix=X b=7 m=1}
+C {sg13g2_pr/rppd.sym} 1000 50 0 0 {name=R3b w=0.5e-6 l=47.98e-6 model=rppd body=VSS spiceprefix=X b=4 m=1}
 C {lab_pin.sym} 1000 20 0 0 {name=l15 lab=VCMO}
 C {lab_pin.sym} 1000 80 0 0 {name=l16 lab=VREFN}
-T {R3a, R3b: 200k each (8 x 48u/0.5u). VCMO feeds only
-the OTA's switched-capacitor CMFB (capacitive, no DC
-current): 1.5 uA; Rout = 100k.} 980 -210 0 0 0.2 0.2 {}
+T {R3a 175k (7 x 48u/0.5u), R3b 125k (5 x 48u/0.5u):
+VCMO = 0.55 V, the OTA's output common mode, 50 mV below
+the inputs' so that the PMOS driver M5 keeps 0.2 V at
++0.32 V a side from 1.08 V (fast, hot, low supply).
+VCMO feeds only the OTA's switched-capacitor CMFB
+(capacitive, no DC current): 2 uA; Rout = 73k.} 980 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1120 0 0 0 {name=C3 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1120 -30 0 0 {name=l17 lab=VCMO}
 C {lab_pin.sym} 1120 30 0 0 {name=l18 lab=VSS}

@@ -18,7 +18,7 @@ C {ipin.sym} -400 400 0 0 {name=p11 lab=PH_B}
 C {ipin.sym} -400 440 0 0 {name=p12 lab=PH_B_N}
 C {opin.sym} -400 480 0 0 {name=p13 lab=CMS}
 C {ipin.sym} -400 520 0 0 {name=p14 lab=CMC}
-T {ota: fully differential two-stage Miller OTA with switched-capacitor CMFB (Tolvern MDAC)} -400 -300 0 0 0.4 0.4 {}
+T {Tolvern -- ota: fully differential two-stage Miller OTA with switched-capacitor CMFB (MDAC)} -400 -300 0 0 0.4 0.4 {}
 T {OUTP - OUTN = +A (INP - INN). Stage 1: NMOS pair, NMOS and PMOS cascodes (telescopic). Stage 2: PMOS common source, NMOS sink. Miller Cc with series rppd nulling resistor.} -400 -250 0 0 0.25 0.25 {}
 T {CM loop: CMS (SC sense of the outputs) = CMC outside the cell -> CMFB pair MC1/MC2 against VCMO -> diode MDL sets VL, the gate of the stage-1 loads M3 -> X -> stage 2 -> outputs. Miller Cc compensates it too.} -400 -215 0 0 0.25 0.25 {}
 T {Junction areas: the kit's sg13_lv_nmos/pmos subcircuit computes as/ad/ps/pd from w and ng (left at 0 here).} -400 -180 0 0 0.25 0.25 {}
@@ -27,92 +27,92 @@ C {lab_pin.sym} 20 770 0 0 {name=l1 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 20 830 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 800 0 0 {name=l3 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 20 800 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {10 uA in from the bias block; 2u/1u keeps the pin at 0.36 (ff_hot) .. 0.48 V (ss_cold), inside 0.35..0.7} 90 770 0 0 0.2 0.2 {}
+T {IBIAS from the bias block (6.9 uA ss_cold, 10.2 uA tt, 15.2 uA ff_hot); 2u/1u keeps the pin at 0.40 (ff 85 C) .. 0.45 V (ss_cold)} 90 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1700 0 0 {name=MCP l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1670 0 0 {name=l5 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 20 1730 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 1700 0 0 {name=l7 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 20 1700 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {mirror of M0, 10 uA into the PMOS reference MDCP} 90 1670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2000 0 0 {name=MDCP l=2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2000 0 0 {name=MDCP l=2u w=14u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2030 0 0 {name=l9 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 20 1970 0 0 {name=l10 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 2000 0 0 {name=l11 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 20 2000 0 0 {name=l12 sig_type=std_logic lab=VDD}
-T {PMOS diode 6u/2u, high Vov: VCP = VDD - Vsg leaves M3 0.15..0.18 V and M4 0.19..0.36 V over corners; also the PMOS current reference} 90 1970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2300 0 0 {name=MPB l=2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS diode 14u/2u: VCP = VDD - Vsg(MDCP) splits Vsg(M5), the whole headroom of M3 + M4, between them; 14u leaves each >= 10 mV over its Vdsat from ss -20 C to ff 85 C 1.08 V (12u starves M4 at ff 85 C, 16u M3 at ss_cold); also the PMOS current reference} 90 1970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2300 0 0 {name=MPB l=2u w=14u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2330 0 0 {name=l13 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 20 2270 0 0 {name=l14 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 2300 0 0 {name=l15 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 20 2300 0 0 {name=l16 sig_type=std_logic lab=VDD}
-T {10 uA copy of MDCP into MB} 90 2270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=MB l=2u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {10 uA copy of MDCP into MB (same size as MDCP)} 90 2270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=MB l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2570 0 0 {name=l17 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 20 2630 0 0 {name=l18 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} -20 2600 0 0 {name=l19 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 20 2600 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {cascode bias diode on the tail node: VCN = V(TAIL) + Vgs(MB), so M1 keeps Vds = Vgs(MB) - Vgs(M2) = 0.17..0.22 V at every corner} 90 2570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2900 0 0 {name=MPN2 l=2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cascode bias diode on the tail node: VCN = V(TAIL) + Vgs(MB), so M1 keeps Vds = Vgs(MB) - Vgs(M2); 2u/2u (was 1.2u) with M2 at 30u leaves M2 0.1 V over its Vdsat at ff 85 C 1.08 V (M1 0.15 V at ss_cold, 0.24 V at ff 85 C)} 90 2570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2900 0 0 {name=MPN2 l=2u w=14u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2930 0 0 {name=l21 sig_type=std_logic lab=VN2}
 C {lab_pin.sym} 20 2870 0 0 {name=l22 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 2900 0 0 {name=l23 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 20 2900 0 0 {name=l24 sig_type=std_logic lab=VDD}
-T {10 uA copy of MDCP into MN2} 90 2870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3200 0 0 {name=MN2 l=3u w=15u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {10 uA copy of MDCP into MN2 (same size as MDCP)} 90 2870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3200 0 0 {name=MN2 l=6u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3170 0 0 {name=l25 sig_type=std_logic lab=VN2}
 C {lab_pin.sym} 20 3230 0 0 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 3200 0 0 {name=l27 sig_type=std_logic lab=VN2}
 C {lab_pin.sym} 20 3200 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {weak-inversion reference (10 uA) for the tails and the stage-2 sinks: low Vdsat for the 0.28 V low output, L=3u for ro} 90 3170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3500 0 0 {name=MT l=3u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reference (10 uA) for the tails and the stage-2 sinks; the family MN2, MT, MCT, M6 at L=6u (was 3u, twice the W): ro of the sink M6, which sets half of the stage-2 gain hot (ota_gain +1 dB at ff 85 C 1.08 V)} 90 3170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3500 0 0 {name=MT l=6u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3470 0 0 {name=l29 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 20 3530 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 3500 0 0 {name=l31 sig_type=std_logic lab=VN2}
 C {lab_pin.sym} 20 3500 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {tail: 4 x MN2 = 40 uA; 10 uA of it is MB's (cascode bias), 30 uA for the pair; Vds 0.2 V at ss_cold} 90 3470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3800 0 0 {name=MCT l=3u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail: 4 x MN2 = 40 uA; 10 uA of it is MB's (cascode bias), 30 uA for the pair; Vds 0.17 V at ss_cold with the inputs at VCMO (idle), Vdsat 0.12 V} 90 3470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3800 0 0 {name=MCT l=6u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3770 0 0 {name=l33 sig_type=std_logic lab=TCM}
 C {lab_pin.sym} 20 3830 0 0 {name=l34 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 3800 0 0 {name=l35 sig_type=std_logic lab=VN2}
 C {lab_pin.sym} 20 3800 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {CMFB pair tail: 2 x MN2 = 20 uA} 90 3770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=M3P l=1u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=M3P l=0.5u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 830 0 0 {name=l37 sig_type=std_logic lab=S3P}
 C {lab_pin.sym} 1020 770 0 0 {name=l38 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 800 0 0 {name=l39 sig_type=std_logic lab=VL}
 C {lab_pin.sym} 1020 800 0 0 {name=l40 sig_type=std_logic lab=VDD}
-T {load, 15 uA; gate VL from the CMFB; 30u vs MDL 19u (1.58, not 1.5) makes up for M3's lower Vds, output CM within 5 mV} 1090 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1100 0 0 {name=M4P l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {load, 15 uA; gate VL from the CMFB. Wide for weak inversion (Vdsat 0.14 V at ff 85 C): M3 + M4 share only Vsg(M5), 0.33 V at ff 85 C, whatever the supply. L=0.5u: L=1u at this W/L put enough gate on VL to take the CM phase margin in the idle to 50 deg (loop, tt). 60u vs MDL 37u (1.62, not 1.5) makes up for M3's lower Vds: output CM within 10 mV of VCMO in every state of the loop bench (the idle lowest, ff_hot; the amplify highest, ss 85 C 1.08 V); 38u left the latter 11.8 mV high} 1090 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1100 0 0 {name=M4P l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 1130 0 0 {name=l41 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 1020 1070 0 0 {name=l42 sig_type=std_logic lab=S3P}
 C {lab_pin.sym} 980 1100 0 0 {name=l43 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1020 1100 0 0 {name=l44 sig_type=std_logic lab=VDD}
-T {PMOS cascode, wide for low Vdsat (ff_hot leaves it 0.19 V)} 1090 1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1400 0 0 {name=M2P l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {PMOS cascode, 80u (was 20u) for weak inversion: Vdsat 0.14 V at ff 85 C, where 20u sat in triode (ota_gain 77.5 dB at ff_hot)} 1090 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1400 0 0 {name=M2P l=2u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1370 0 0 {name=l45 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 1020 1430 0 0 {name=l46 sig_type=std_logic lab=D1P}
 C {lab_pin.sym} 980 1400 0 0 {name=l47 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1020 1400 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {NMOS cascode, L=2u weak inversion for ro at Vds 0.21..0.42 V} 1090 1370 0 0 0.2 0.2 {}
+T {NMOS cascode, L=2u for ro; 30u (was 10u) for Vdsat 0.16 V at ff 85 C, where 10u sat at its saturation edge} 1090 1370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1700 0 0 {name=M1P l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1670 0 0 {name=l49 sig_type=std_logic lab=D1P}
 C {lab_pin.sym} 1020 1730 0 0 {name=l50 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 980 1700 0 0 {name=l51 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 1020 1700 0 0 {name=l52 sig_type=std_logic lab=VSS}
 T {input pair, 15 uA each, weak inversion; gm about 0.23 mS sets the loop UGF with Cc (13-14 MHz at beta 0.45)} 1090 1670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 800 0 0 {name=M3N l=1u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 800 0 0 {name=M3N l=0.5u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 830 0 0 {name=l53 sig_type=std_logic lab=S3N}
 C {lab_pin.sym} 1720 770 0 0 {name=l54 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1680 800 0 0 {name=l55 sig_type=std_logic lab=VL}
 C {lab_pin.sym} 1720 800 0 0 {name=l56 sig_type=std_logic lab=VDD}
 T {same as M3P} 1790 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1100 0 0 {name=M4N l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1100 0 0 {name=M4N l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 1130 0 0 {name=l57 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 1720 1070 0 0 {name=l58 sig_type=std_logic lab=S3N}
 C {lab_pin.sym} 1680 1100 0 0 {name=l59 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1720 1100 0 0 {name=l60 sig_type=std_logic lab=VDD}
 T {same as M4P} 1790 1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1400 0 0 {name=M2N l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1400 0 0 {name=M2N l=2u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 1370 0 0 {name=l61 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 1720 1430 0 0 {name=l62 sig_type=std_logic lab=D1N}
 C {lab_pin.sym} 1680 1400 0 0 {name=l63 sig_type=std_logic lab=VCN}
@@ -124,13 +124,13 @@ C {lab_pin.sym} 1720 1730 0 0 {name=l66 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1680 1700 0 0 {name=l67 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1720 1700 0 0 {name=l68 sig_type=std_logic lab=VSS}
 T {same as M1P} 1790 1670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 800 0 0 {name=MDL l=1u w=19u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 800 0 0 {name=MDL l=0.5u w=37u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 830 0 0 {name=l69 sig_type=std_logic lab=VL}
 C {lab_pin.sym} 2520 770 0 0 {name=l70 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2480 800 0 0 {name=l71 sig_type=std_logic lab=VL}
 C {lab_pin.sym} 2520 800 0 0 {name=l72 sig_type=std_logic lab=VDD}
-T {diode: VL for M3 (10 uA here, 15 uA in each M3)} 2590 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 800 0 0 {name=MDL2 l=1u w=19u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {diode: VL for M3 (10 uA here, 15 uA in each M3), same L as M3} 2590 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 800 0 0 {name=MDL2 l=0.5u w=37u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 830 0 0 {name=l73 sig_type=std_logic lab=VLD}
 C {lab_pin.sym} 3220 770 0 0 {name=l74 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3180 800 0 0 {name=l75 sig_type=std_logic lab=VLD}
@@ -148,18 +148,18 @@ C {lab_pin.sym} 3220 1130 0 0 {name=l82 sig_type=std_logic lab=TCM}
 C {lab_pin.sym} 3180 1100 0 0 {name=l83 sig_type=std_logic lab=VCMO}
 C {lab_pin.sym} 3220 1100 0 0 {name=l84 sig_type=std_logic lab=VSS}
 T {reference side at VCMO (gate only: no DC load on VCMO)} 3290 1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3900 800 0 0 {name=M5P l=0.5u w=70u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 800 0 0 {name=M5P l=0.5u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3920 830 0 0 {name=l85 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 3920 770 0 0 {name=l86 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3880 800 0 0 {name=l87 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 3920 800 0 0 {name=l88 sig_type=std_logic lab=VDD}
-T {stage 2 driver, 40 uA; wide for low Vdsat (0.92 V output at 1.08 V supply leaves 0.16 V), short L for the X-node cap} 3990 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 1100 0 0 {name=M6P l=3u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stage 2 driver, 40 uA; 120u (was 70u) for Vdsat 0.15 V at ff 85 C: at +0.32 V a side on VCMO 0.55 V it keeps 0.21 V from 1.08 V (70u on 0.6 V kept 0.15 V against 0.17 V, ota_gain 66 dB); short L for the X-node cap} 3990 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 1100 0 0 {name=M6P l=6u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3920 1070 0 0 {name=l89 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 3920 1130 0 0 {name=l90 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3880 1100 0 0 {name=l91 sig_type=std_logic lab=VN2}
 C {lab_pin.sym} 3920 1100 0 0 {name=l92 sig_type=std_logic lab=VSS}
-T {stage 2 sink, 4 x MN2 = 40 uA, weak inversion, L=3u for ro} 3990 1070 0 0 0.2 0.2 {}
+T {stage 2 sink, 4 x MN2 = 40 uA, L=6u for ro; Vdsat 0.19 V at ff 85 C against 0.23 V at -0.32 V a side on VCMO 0.55 V} 3990 1070 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4200 1400 0 0 {name=RZP w=1u l=15u model=rppd body=VSS spiceprefix=X b=0 m=1 value="expr_eng(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )"}
 C {lab_pin.sym} 4200 1370 0 0 {name=l93 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 4200 1430 0 0 {name=l94 sig_type=std_logic lab=CZP}
@@ -168,13 +168,13 @@ C {sg13g2_pr/cap_cmim.sym} 4200 1700 0 0 {name=CCP model=cap_cmim w=26u l=26u m=
 C {lab_pin.sym} 4200 1670 0 0 {name=l95 sig_type=std_logic lab=CZP}
 C {lab_pin.sym} 4200 1730 0 0 {name=l96 sig_type=std_logic lab=OUTP}
 T {Miller cap, about 1 pF: loop UGF = beta gm1 / (2 pi Cc); also compensates the CM loop} 4260 1670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4700 800 0 0 {name=M5N l=0.5u w=70u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4700 800 0 0 {name=M5N l=0.5u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4720 830 0 0 {name=l97 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 4720 770 0 0 {name=l98 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4680 800 0 0 {name=l99 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 4720 800 0 0 {name=l100 sig_type=std_logic lab=VDD}
 T {same as M5P} 4790 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4700 1100 0 0 {name=M6N l=3u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 1100 0 0 {name=M6N l=6u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4720 1070 0 0 {name=l101 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 4720 1130 0 0 {name=l102 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4680 1100 0 0 {name=l103 sig_type=std_logic lab=VN2}
@@ -369,12 +369,12 @@ C {lab_pin.sym} 3030 6400 0 0 {name=l219 sig_type=std_logic lab=PH_A_N}
 C {lab_pin.sym} 3070 6400 0 0 {name=l220 sig_type=std_logic lab=VDD}
 T {SC-CMFB switch (half of a transmission gate)} 3140 6370 0 0 0.2 0.2 {}
 T {Anti-lock: in unity gain (the idle) the OTA has a second stable state with its outputs and inputs near 0 V, the input pair off and X high; it was met at power-up. When CMS falls below about 0.35 V (0.27 ff_hot .. 0.48 ss_cold, against 0.6 V in use) LD rises and pulls both X nodes down, which turns the outputs up.} 1000 6900 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 7000 0 0 {name=MSU l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 7000 0 0 {name=MSU l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 7030 0 0 {name=l900 sig_type=std_logic lab=LD}
 C {lab_pin.sym} 1020 6970 0 0 {name=l901 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 7000 0 0 {name=l902 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1020 7000 0 0 {name=l903 sig_type=std_logic lab=VDD}
-T {anti-lock detector load: 0.4 uA from the PMOS reference (1/24 of MDCP)} 1090 6970 0 0 0.2 0.2 {}
+T {anti-lock detector load: about 0.4 uA from the PMOS reference (1u/4u, about 1/28 of MDCP)} 1090 6970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 7200 0 0 {name=MSD l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 7170 0 0 {name=l910 sig_type=std_logic lab=LD}
 C {lab_pin.sym} 1020 7230 0 0 {name=l911 sig_type=std_logic lab=VSS}
