@@ -1,12 +1,12 @@
-* Code measurement of the whole-converter decks (hand-written, product code; tested by
-* tests/codes_meas.test). Included by a deck after its transient; the deck defines the
-* constant vectors (.csparam):
+* Tolvern -- codes_meas: code measurement of the whole-converter decks (tests/codes_meas.test)
+* Included by a deck after its transient; the deck defines the constant vectors (.csparam):
 *   nconv         number of conversions read (at most 10)
 *   tread0, tconv time of the first reading, spacing of the readings
 *   c0 .. c9      the ideal codes, in the order converted
 *   vddc          the supply, the logic threshold is half of it
 * At each reading it takes CODE8..CODE0 and VALID from the transient (nodes code8 .. code0,
-* valid), prints a "conversion n: input, code, ideal, error" line for each, and then:
+* valid), prints a "conversion n: code, ideal, centre of the ideal code, error" line for each
+* (the centre, not the input: a deck converting off-centre inputs prints those itself), then:
 *   valid_errors  readings at which VALID was low, plus readings at which VALID was still
 *                 high one cycle (tconv/10) later (VALID is one cycle wide)
 *   unread_values readings that a measure could not make (a node missing, a time outside
@@ -65,7 +65,7 @@ while n < nconv
   if err > maxerr
     let maxerr = err
   end
-  echo "conversion $&n: input $&vin V, code $&code, ideal $&ideal, error $&err"
+  echo "conversion $&n: code $&code, ideal $&ideal (centre $&vin V), error $&err"
   let n = n + 1
 end
 echo "valid_errors = $&verr"

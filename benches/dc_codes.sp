@@ -1,25 +1,20 @@
-* dc_codes: the whole Tolvern converter on transistors converts ten DC inputs
+* Tolvern -- dc_codes: the whole converter on transistors converts ten DC inputs
 *
-* The macro tolvern_adc with its sequencer in d_cosim. Ten conversions back to back, one
-* input each (tests/cases/dc_codes_inputs.spice, code centres across full scale); each code
-* is read one conversion after its sample, in the cycle 0 that follows, when VALID is high.
-* Figures: max_err_lsb (worst |code - ideal| over the ten, rows convert_tt and dc_codes),
-* valid_errors, unread_values, and a "conversion n:" line for each input.
-*
-* Timing: the transient starts from zero (uic) with the supply, references and input at
-* their values, as at a fast power-up (the supply pin charges through 0.5 ohm in about
-* 2 ns); the bias, references and common-mode loops settle with the clock running (CLK
-* 2.5 MHz from 0.5 ns edges behind 50 ohm, phase A = CLK high, first rising edge at 200 ns).
-* (A 200 ns supply ramp made ngspice stop on 'timestep too small' while the logic passed
-* through subthreshold levels; the start-up bench covers supply ramps.) RST_N is released
-* at 1.7 us; the rising CLK edge at 1.8 us starts cycle 0 of conversion 0, so conversion n
-* samples its input until the end of its 0B, at 4 n + 2.2 us. Input n is applied at
-* 4 (n - 1) + 2.3 us (in cycle 1A of the conversion before, 5 ns edge). Code n is read at
-* 4 n + 6.1 us (0B of conversion n + 1).
-*
-* Simulator options of the converter decks: gear, reltol 1e-3, abstol 0.1 nA, vntol 10 uV.
-* The configuration's reltol 1e-4 doubles the time points; 0.1 nA over a 200 ns phase is
-* 0.08 mV on 250 fF, and 10 uV is under 1/200 LSB.
+* The macro tolvern_adc with its sequencer in d_cosim; ten conversions back to back, one input
+* each (tests/cases/dc_codes_inputs.spice, code centres across full scale). Prints the
+* figures of benches/codes_meas.ctl: max_err_lsb (rows convert_tt and dc_codes),
+* valid_errors, unread_values and a "conversion n:" line for each input.
+* Timing: from zero (uic) with supply, references and input at their values (the supply pin
+* charges through 0.5 ohm in about 2 ns; a 200 ns supply ramp stopped ngspice while the logic
+* passed through subthreshold levels, and the start-up bench covers ramps); CLK 2.5 MHz, 0.5 ns
+* edges behind 50 ohm, phase A = CLK high, first rising edge at 200 ns; RST_N released at
+* 1.7 us; conversion n starts at 1.8 + 4 n us and samples until 2.2 + 4 n us; input n is
+* applied at 4 (n - 1) + 2.3 us (5 ns edge); code n is read at 4 n + 6.1 us (VALID high).
+* Options: gear (configuration), reltol 1e-3 (1e-4 doubles the points), abstol 0.1 nA
+* (0.08 mV on 250 fF over a phase), vntol 10 uV (under 1/200 LSB), cshunt 0.1 fF. ngspice's
+* trtol stays at 1 (it lowers it from 7 when XSPICE devices are present): with 7 (1.77 times
+* fewer Newton iterations) the runs stopped at ss_cold, ff_hot and tt (Tolvern design
+* failures, Whole converter).
 .option reltol=1e-3 abstol=1e-10 vntol=1e-5 cshunt=1e-16
 
 .include spice/tolvern_adc.spice
@@ -79,6 +74,7 @@ Clv valid 0 20f
 set noaskquit
 save code8 code7 code6 code5 code4 code3 code2 code1 code0 valid xadc.outp xadc.outn
 tran 10n 42.6u uic
+rusage all
 .endc
 .include benches/codes_meas.ctl
 .end

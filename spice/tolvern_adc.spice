@@ -1,11 +1,11 @@
-* tolvern_adc: the Tolvern converter macro, hand-written. 9-bit RSD cyclic ADC, 250 kS/s.
+* Tolvern -- tolvern_adc: the converter macro (9-bit RSD cyclic ADC, 250 kS/s), hand-written
 * Ports: VDD VSS VINP VINN VREFP VREFN CLK RST_N CODE8 .. CODE0 VALID.
 * The sequencer (subcircuit tolvern_seq) is defined apart: its d_cosim view in
 * spice/tolvern_seq_cosim.spice, or its gate-level netlist of kit cells; the deck includes one.
 .subckt tolvern_adc VDD VSS VINP VINN VREFP VREFN CLK RST_N
 + CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VALID
-* clock phases
-xclk VDD VSS CLK PH_A PH_A_N PH_Ae PH_Ae_N PH_B PH_B_N PH_Be PH_Be_N clkgen
+* clock phases; CK (CLK buffered) confines the drivers' B-to-A bridges to the gap after phase B
+xclk VDD VSS CLK PH_A PH_A_N PH_Ae PH_Ae_N PH_B PH_B_N PH_Be PH_Be_N CK clkgen
 * references
 xbias VDD VSS IOTA bias
 xcm VDD VSS VREFP VREFN VCM VCMI VCMO cmref
@@ -22,7 +22,7 @@ xcmph VDD VSS VINP VINN OUTP OUTN VREFP VREFN VCM C_TRKV C_TRKV_N C_TRKR C_TRKR_
 xcmpl VDD VSS VINP VINN OUTP OUTN VREFN VREFP VCM C_TRKV C_TRKV_N C_TRKR C_TRKR_N
 + PH_Be PH_Be_N PH_A PH_A_N VSS VDD QLO QLOB comparator
 * switch drivers
-xdrv VDD VSS PH_A PH_Ae PH_B PH_B_N PH_Be
+xdrv VDD VSS CK PH_A PH_Ae PH_B PH_B_N PH_Be
 + a_top_b a_vin_b a_amp_b a_rst_b b_rst_b b_amp_b lz_b negb
 + a_top_a a_vin_a a_smp_a a_hold_a a_dec_a b_top_a b_smp_a b_smx_a b_hold_a b_dec_a idle_a lz_a
 + QHI QLO

@@ -19,12 +19,13 @@ C {opin.sym} -600 10 0 0 {name=p8 lab=PH_B}
 C {opin.sym} -600 40 0 0 {name=p9 lab=PH_B_N}
 C {opin.sym} -600 70 0 0 {name=p10 lab=PH_Be}
 C {opin.sym} -600 100 0 0 {name=p11 lab=PH_Be_N}
+C {opin.sym} -600 130 0 0 {name=p12 lab=CK}
 C {sg13g2_stdcells/sg13g2_buf_2.sym} 0 0 0 0 {name=x1 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -40 0 0 0 {name=l1 lab=CLK}
-C {lab_pin.sym} 40 0 0 0 {name=l2 lab=ck}
-T {input buffer: one light load on CLK; sharp internal edge} 0 40 0 0 0.18 0.18 {}
+C {lab_pin.sym} 40 0 0 0 {name=l2 lab=CK}
+T {input buffer: one light load on CLK; sharp internal edge. Its output CK (CLK, buffered) also goes to the switch drivers, whose B-to-A bridges it confines to the gap after phase B} 0 40 0 0 0.18 0.18 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 200 0 0 0 {name=x2 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 160 0 0 0 {name=l3 lab=ck}
+C {lab_pin.sym} 160 0 0 0 {name=l3 lab=CK}
 C {lab_pin.sym} 240 0 0 0 {name=l4 lab=ckb}
 T {clock complement for phase A's NOR} 200 40 0 0 0.18 0.18 {}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 400 0 0 0 {name=x3 VDD=VDD VSS=VSS prefix=sg13g2_ }
@@ -33,7 +34,7 @@ C {lab_pin.sym} 340 20 0 0 {name=l6 lab=bfb}
 C {lab_pin.sym} 460 0 0 0 {name=l7 lab=aer}
 T {phase A early: CLK high and phase B's late copy low} 400 40 0 0 0.18 0.18 {}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 400 300 0 0 {name=x4 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 340 280 0 0 {name=l8 lab=ck}
+C {lab_pin.sym} 340 280 0 0 {name=l8 lab=CK}
 C {lab_pin.sym} 340 320 0 0 {name=l9 lab=afb}
 C {lab_pin.sym} 460 300 0 0 {name=l10 lab=ber}
 T {phase B early: CLK low and phase A's late copy low} 400 340 0 0 0.18 0.18 {}
@@ -57,7 +58,7 @@ C {sg13g2_stdcells/sg13g2_buf_1.sym} 760 300 0 0 {name=x6 VDD=VDD VSS=VSS prefix
 C {lab_pin.sym} 720 300 0 0 {name=l124 lab=berc}
 C {lab_pin.sym} 800 300 0 0 {name=l125 lab=bi}
 T {early-to-main delay of phase B, as R1, C1} 560 380 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 560 150 1 0 {name=R3 w=1e-6 l=75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 560 150 1 0 {name=R3 w=1e-6 l=110e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 530 150 0 0 {name=l140 lab=ai}
 C {lab_pin.sym} 590 150 0 1 {name=l141 lab=aic}
 C {sg13g2_pr/cap_cmim.sym} 640 190 0 0 {name=C3 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
@@ -66,8 +67,8 @@ C {lab_pin.sym} 640 220 0 0 {name=l143 lab=VSS}
 C {sg13g2_stdcells/sg13g2_buf_1.sym} 760 150 0 0 {name=x7 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 720 150 0 0 {name=l144 lab=aic}
 C {lab_pin.sym} 800 150 0 0 {name=l145 lab=afb}
-T {non-overlap delay: R3 (rppd 75u/1u, about 40 kOhm) and C3 (200 fF), tau about 8 ns, buf_1 squares it: phase B rises about 6 ns after phase A fell (>= 4 ns at ff_hot). An RC, not a chain of delay cells: one slow edge, not many fast ones, in the converter transient} 560 230 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 560 450 1 0 {name=R4 w=1e-6 l=75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {non-overlap delay: R3 (rppd 110u/1u, about 58 kOhm) and C3 (200 fF), buf_1 squares it. With 75u the gap PH_B fall to PH_Ae rise was 3.26 ns at ff_hot (4.34 ns at tt), under the 4 ns of the plan, and this buffer crossed its threshold in the same time step as the comparators delay chain (equal RC delays after PH_A); with 110u: 4.40 ns (PH_B to PH_Ae) and 4.42 ns (PH_A to PH_Be) at ff_hot, first two cycles of the dc_edges deck, working tree of 2026-12-24 17:50. An RC, not a chain of delay cells: one slow edge, not many fast ones, in the converter transient} 560 230 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 560 450 1 0 {name=R4 w=1e-6 l=110e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 530 450 0 0 {name=l160 lab=bi}
 C {lab_pin.sym} 590 450 0 1 {name=l161 lab=bic}
 C {sg13g2_pr/cap_cmim.sym} 640 490 0 0 {name=C4 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}

@@ -31,7 +31,7 @@ T {8-unit input capacitors (bottom plates BPP/BPN); the 1-unit threshold capacit
 T {TOP falls first (bottom-plate sampling). LAT (phase A): input capacitors to VCM, threshold capacitors P: REFN->REFP,} -900 -290 0 0 0.2 0.2 {}
 T {N: REFP->REFN, so XP-XN = (-Cin*(Vsp-Vsn) + Cth*2*(REFP-REFN))/Ctot and Q = 1 iff Vsp-Vsn > (Cth/Cin)*2*(REFP-REFN)} -900 -265 0 0 0.2 0.2 {}
 T {= 2*0.6/8 = +0.15 V. REFP/REFN swapped at the instance gives -0.15 V. LZ: threshold capacitors on VCM in both phases, level 0.} -900 -240 0 0 0.2 0.2 {}
-T {The level is a capacitor ratio (unit cells, m=8 : m=1); top-plate parasitics only scale the signal, not the level.} -900 -215 0 0 0.2 0.2 {}
+T {The level is a capacitor ratio (eight unit cells : one); top-plate parasitics only scale the signal, not the level.} -900 -215 0 0 0.2 0.2 {}
 T {The StrongARM fires on CLKS, LAT delayed by four kit inverters (3 to 4 ns), after the bottom plates have settled.} -900 -190 0 0 0.2 0.2 {}
 T {sg13_lv_nmos/pmos: as/ad/ps/pd are left at 0, so the kit subcircuit computes the junction areas from w and ng.} -900 -165 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=SVPN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -138,18 +138,60 @@ C {lab_pin.sym} 970 870 0 0 {name=l63 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 970 900 0 0 {name=l64 sig_type=std_logic lab=VDD}
 T {STNP: pmos half, twice the nmos width for a flat Ron across 0.3..0.9 V} 995 935 0 0 0.12 0.12 {}
 T {STNN/STNP: as STP} 680 810 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 100 1250 0 0 {name=CINP model=cap_cmim w=2u l=2u m=8 spiceprefix=X}
-C {lab_pin.sym} 100 1220 0 0 {name=l65 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 100 1280 0 0 {name=l66 sig_type=std_logic lab=BPP}
-T {CINP: input capacitor, 8 unit cells 2u x 2u (8 x 6.3 fF = 51 fF): kT/C 0.3 mV; about 55 fF on RESP with the switches} 150 1210 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 100 1250 0 0 {name=CINP1 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 1220 0 0 {name=l904 sig_type=std_logic lab=XP}
+C {lab_pin.sym} 100 1280 0 0 {name=l905 sig_type=std_logic lab=BPP}
+C {sg13g2_pr/cap_cmim.sym} 0 4400 0 0 {name=CINP2 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 4370 0 0 {name=l906 sig_type=std_logic lab=XP}
+C {lab_pin.sym} 0 4430 0 0 {name=l907 sig_type=std_logic lab=BPP}
+C {sg13g2_pr/cap_cmim.sym} 200 4400 0 0 {name=CINP3 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 4370 0 0 {name=l908 sig_type=std_logic lab=XP}
+C {lab_pin.sym} 200 4430 0 0 {name=l909 sig_type=std_logic lab=BPP}
+C {sg13g2_pr/cap_cmim.sym} 400 4400 0 0 {name=CINP4 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 4370 0 0 {name=l910 sig_type=std_logic lab=XP}
+C {lab_pin.sym} 400 4430 0 0 {name=l911 sig_type=std_logic lab=BPP}
+C {sg13g2_pr/cap_cmim.sym} 600 4400 0 0 {name=CINP5 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 4370 0 0 {name=l912 sig_type=std_logic lab=XP}
+C {lab_pin.sym} 600 4430 0 0 {name=l913 sig_type=std_logic lab=BPP}
+C {sg13g2_pr/cap_cmim.sym} 800 4400 0 0 {name=CINP6 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 4370 0 0 {name=l914 sig_type=std_logic lab=XP}
+C {lab_pin.sym} 800 4430 0 0 {name=l915 sig_type=std_logic lab=BPP}
+C {sg13g2_pr/cap_cmim.sym} 1000 4400 0 0 {name=CINP7 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 4370 0 0 {name=l916 sig_type=std_logic lab=XP}
+C {lab_pin.sym} 1000 4430 0 0 {name=l917 sig_type=std_logic lab=BPP}
+C {sg13g2_pr/cap_cmim.sym} 1200 4400 0 0 {name=CINP8 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 4370 0 0 {name=l918 sig_type=std_logic lab=XP}
+C {lab_pin.sym} 1200 4430 0 0 {name=l919 sig_type=std_logic lab=BPP}
+T {CINP1..CINP8: input capacitor, 8 repeated unit cells 2u x 2u (8 x 6.3 fF = 51 fF; eight instances, not m=8, so each unit takes its own mismatch draw; units 2..8 are drawn in the row below): kT/C 0.3 mV; about 55 fF on RESP with the switches} 150 1210 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 500 1250 0 0 {name=CTHP model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 1220 0 0 {name=l67 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 500 1280 0 0 {name=l68 sig_type=std_logic lab=TBP}
 T {CTHP: threshold capacitor, 1 unit cell: Cth/Cin = 1/8 sets the level to 2*Vref/8 = Vref/4; 1 %*um area mismatch -> ~0.5 mV} 550 1210 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 900 1250 0 0 {name=CINN model=cap_cmim w=2u l=2u m=8 spiceprefix=X}
-C {lab_pin.sym} 900 1220 0 0 {name=l69 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 900 1280 0 0 {name=l70 sig_type=std_logic lab=BPN}
-T {CINN: as CINP} 950 1210 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 900 1250 0 0 {name=CINN1 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {lab_pin.sym} 900 1220 0 0 {name=l920 sig_type=std_logic lab=XN}
+C {lab_pin.sym} 900 1280 0 0 {name=l921 sig_type=std_logic lab=BPN}
+C {sg13g2_pr/cap_cmim.sym} 1600 4400 0 0 {name=CINN2 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 4370 0 0 {name=l922 sig_type=std_logic lab=XN}
+C {lab_pin.sym} 1600 4430 0 0 {name=l923 sig_type=std_logic lab=BPN}
+C {sg13g2_pr/cap_cmim.sym} 1800 4400 0 0 {name=CINN3 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 4370 0 0 {name=l924 sig_type=std_logic lab=XN}
+C {lab_pin.sym} 1800 4430 0 0 {name=l925 sig_type=std_logic lab=BPN}
+C {sg13g2_pr/cap_cmim.sym} 2000 4400 0 0 {name=CINN4 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 4370 0 0 {name=l926 sig_type=std_logic lab=XN}
+C {lab_pin.sym} 2000 4430 0 0 {name=l927 sig_type=std_logic lab=BPN}
+C {sg13g2_pr/cap_cmim.sym} 2200 4400 0 0 {name=CINN5 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {lab_pin.sym} 2200 4370 0 0 {name=l928 sig_type=std_logic lab=XN}
+C {lab_pin.sym} 2200 4430 0 0 {name=l929 sig_type=std_logic lab=BPN}
+C {sg13g2_pr/cap_cmim.sym} 2400 4400 0 0 {name=CINN6 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 4370 0 0 {name=l930 sig_type=std_logic lab=XN}
+C {lab_pin.sym} 2400 4430 0 0 {name=l931 sig_type=std_logic lab=BPN}
+C {sg13g2_pr/cap_cmim.sym} 2600 4400 0 0 {name=CINN7 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 4370 0 0 {name=l932 sig_type=std_logic lab=XN}
+C {lab_pin.sym} 2600 4430 0 0 {name=l933 sig_type=std_logic lab=BPN}
+C {sg13g2_pr/cap_cmim.sym} 2800 4400 0 0 {name=CINN8 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {lab_pin.sym} 2800 4370 0 0 {name=l934 sig_type=std_logic lab=XN}
+C {lab_pin.sym} 2800 4430 0 0 {name=l935 sig_type=std_logic lab=BPN}
+T {CINN1..CINN8: as CINP1..CINP8} 950 1210 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 1250 0 0 {name=CTHN model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 1220 0 0 {name=l71 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 1300 1280 0 0 {name=l72 sig_type=std_logic lab=TBN}

@@ -1,4 +1,4 @@
-#!/usr/bin/env tclsh
+# Tolvern -- typeout: types out the three regular leaf schematics (cap_array, mdac_sw, swdrv) from their tables
 # Types out Tolvern's three regular leaf schematics from the tables below:
 #   xschem/cap_array.sch  capacitor array, one cap_cmim instance a unit
 #   xschem/mdac_sw.sch    the MDAC's switches
@@ -177,8 +177,12 @@ proc mdac_sw {out} {
 # ---------------------------------------------------------------- swdrv
 # Each switch gate is a control from the sequencer ANDed with its phase, and its complement
 # for the pmos half of a TG. A gate that must stay closed from phase B into the following
-# phase A (amplify, then hold; the OTA idle; level zero) is (b AND PH_B) OR (a AND PH_A) OR
-# (a AND b): the last term bridges the non-overlap gap, so the loop never opens there.
+# phase A (amplify, then hold; level zero) is (b AND PH_B) OR (a AND PH_A) OR (a AND b AND
+# CK): the last term bridges the non-overlap gap, so the loop never opens there. CK (CLK
+# buffered) is high over the B-to-A gap and low over the A-to-B gap; a is registered at the
+# end of the phase A before b's phase B, so without CK the bridge would close the gate in
+# that earlier gap too, 0.6 ns after the same set's sampling switches opened. The OTA idle
+# spans both kinds of gap (9B to 1A) and keeps (a AND b).
 # The DAC digits are latched from the comparators while the deciding phase A is high, so
 # they hold through that set's amplify and hold phases.
 proc swdrv {out} {
@@ -193,7 +197,7 @@ proc swdrv {out} {
         nand2_1 {Y A_BSO_N A a_smp_a B PH_A} "set A samples OUT straight"
         inv_1   {Y A_BSO A A_BSO_N} "drives 2 TGs of 4u/8u"
         a22oi_1 {Y a_c1 A1 a_hold_a A2 PH_A B1 a_amp_b B2 PH_B} "set A in the loop: amplify or hold"
-        nand2_1 {Y a_c2 A a_hold_a B a_amp_b} "bridges the B-to-A gap between amplify and hold"
+        nand3_1 {Y a_c2 A a_hold_a B a_amp_b C CK} "bridges the B-to-A gap between amplify and hold; CK (CLK high) confines it to that gap, so the loop closes with PH_B, not in the gap before it"
         nand2_2 {Y A_CONN A a_c1 B a_c2} "drives 2 TGs of 8u/16u and the DAC gates"
         inv_2   {Y A_CONN_N A A_CONN} "complement for the pmos halves"
         nor2_1  {Y A_BFO_N A A_CONN B A_BSO} "Cf bottom to OUT: in the loop, or sampling"
@@ -226,7 +230,7 @@ proc swdrv {out} {
         nand2_1 {Y B_BSX_N A b_smx_a B PH_A} "set B samples OUT crossed: the sign reversal"
         inv_2   {Y B_BSX A B_BSX_N} "drives 4 TGs of 4u/8u"
         a22oi_1 {Y b_c1 A1 b_hold_a A2 PH_A B1 b_amp_b B2 PH_B} "set B in the loop: amplify or hold"
-        nand2_1 {Y b_c2 A b_hold_a B b_amp_b} "bridges the B-to-A gap between amplify and hold"
+        nand3_1 {Y b_c2 A b_hold_a B b_amp_b C CK} "bridges the B-to-A gap between amplify and hold; CK confines it to that gap"
         nand2_2 {Y B_CONN A b_c1 B b_c2} "drives 2 TGs of 8u/16u and the DAC gates"
         inv_2   {Y B_CONN_N A B_CONN} "complement for the pmos halves"
         nor2_1  {Y B_BFO_N A B_CONN B B_BSO} "Cf bottom to OUT (own side) in the loop or sampling straight; not while sampling crossed, when B_BSX takes it to the other side"
@@ -261,11 +265,11 @@ proc swdrv {out} {
         nor2_1  {Y C_TRKR A a_vin_b B PH_B_N} "comparators track OUT in the other phases B"
         inv_1   {Y C_TRKR_N A C_TRKR} "complement"
         a22oi_1 {Y l_1 A1 lz_a A2 PH_A B1 lz_b B2 PH_B} "upper comparator level zero over 8B and 9A"
-        nand2_1 {Y l_2 A lz_a B lz_b} "bridges the 8B-to-9A gap"
+        nand3_1 {Y l_2 A lz_a B lz_b C CK} "bridges the 8B-to-9A gap; CK confines it to that gap"
         nand2_1 {Y LZ A l_1 B l_2} "level-zero control"
         inv_1   {Y LZ_N A LZ} "complement"
     }
-    set ports {iopin VDD iopin VSS ipin PH_A ipin PH_Ae ipin PH_B ipin PH_B_N ipin PH_Be}
+    set ports {iopin VDD iopin VSS ipin CK ipin PH_A ipin PH_Ae ipin PH_B ipin PH_B_N ipin PH_Be}
     foreach n {a_top_b a_vin_b a_amp_b a_rst_b b_rst_b b_amp_b lz_b negb
                a_top_a a_vin_a a_smp_a a_hold_a a_dec_a b_top_a b_smp_a b_smx_a b_hold_a
                b_dec_a idle_a lz_a QHI QLO} {
