@@ -1,209 +1,218 @@
-# offset: the converter's offset, the input at which the code steps from 255 to 256, in LSB
-# (LSB = 1.2 V / 512; an ideal converter steps at 0). Command bench of the sign-off, run once
-# for each corner and mismatch sample:
+# Tolvern -- offset: the converter's offset in LSB, one ngspice run of three conversions a sample
+# Command bench of the sign-off (tclsh benches/offset.tcl, no arguments), run once for each
+# corner and mismatch sample; it needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
+# SIGNOFF_VDD, and build/rtl/tolvern_seq.vvp (make views).
 #
-#     tclsh benches/offset.tcl
-#
-# Each step of the search is one ngspice run of benches/offset_step.sp through the corner's
-# header ($SIGNOFF_HEADER: models, seed, options) and the leaf cells ($SIGNOFF_NETLIST): one
-# conversion at one DC input, whose code the run reads (one conversion a step, not a wait for
-# the output register). The same seed gives every run of a sample the same mismatch draw.
-#
-# The search: both ends of the bracket -1 .. +1 LSB are converted first (in the order given)
-# and must straddle the transition: code <= 255 at the low end, >= 256 at the high end.
-# Bisection then halves the bracket to 1/32 LSB (six steps) and the offset is the middle of
-# the last bracket (within 1/64 LSB of the transition). Last, the first point is converted
-# again and must give the same code: a run that does not repeat its draw, or a sequencer that
-# did not restart, fails there. Every step checks its run: the transient reached its end,
-# exactly one VALID pulse (rising where the code becomes valid, falling one cycle later), each
-# output pin within 10% of a rail at the reading, no ngspice error.
-#
-# Figures (stdout): offset_lsb (signed: positive when the transition lies at a positive
-# input), offset_abs_lsb (row offset). Info lines "offset: ..." give each step's input, code
-# and run time. Any failure prints "offset: FAILED: reason" on stderr and exits 1, with no
-# figure. Each step's deck and log stay in $SIGNOFF_DIR/step_N.
-#
-# Run time at tt (schematic, two samples side by side on a busy 8-core machine): 144 to 213 s
-# a step, nine steps, 25 to 26 minutes a sample.
-#
-# The procedures are product code with tests (tests/offset.test): search takes the converter
-# as a command prefix, which the tests replace by converters with known transitions.
+# The run (benches/offset_sample.sp, through the sample's header and so its seed) converts
+# 0 V and reads its code, b9 and the final residue r8; the converter's reading of 0 V,
+#     e = code - 256 + b9 - r8 / Vref   (LSB; benches/residue.tcl),
+# is the offset: positive when the converter reads high, its 255/256 transition lies at -e.
+# The same run then converts -e + 0.1 and -e - 0.1 LSB, which must give 256 and 255.
+# Figures: offset_lsb (e), offset_abs_lsb (|e|, row offset). Lines "offset: ..." say what
+# was read. Any failure prints "offset: FAILED: reason" on stderr and exits 1, no figure.
+# The run's deck, log and CPU time stay in $SIGNOFF_DIR/sample.
+
+source [file join [file dirname [file normalize [info script]]] residue.tcl]
 
 namespace eval offset {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    # the bracket, in the order its ends are converted, and the resolution, in LSB
-    variable bracket {-1.0 1.0}
-    variable resolution [expr {1.0/32}]
-    variable tmpl [file join $root benches offset_step.sp]
-    variable nstep 0
+    variable tmpl [file join $root benches offset_sample.sp]
+    # Vref = VREFP - VREFN as the deck applies them (0.9 V and 0.3 V)
+    variable vref_v 0.6
+    # 1 LSB = 1.2 V / 512
+    variable lsb_v [expr {1.2 / 512}]
+    # the confirming inputs' distance from the estimated transition: well over the
+    # level-zero error (10 mV on OUT, 0.017 LSB) and the input's settling, well under 1 LSB
+    variable step_lsb 0.1
+    # b9 against the sign of r8: the level zero lies within 0 +- 10 mV (Tolvern
+    # architecture, section Blocks, comparator)
+    variable sign_margin_v 0.010
+    # the deck's arithmetic against the bench's (printed with 10 digits)
+    variable deck_tol_lsb 1e-6
+    # each input pin against the input the deck meant, at its sampling edge
+    variable pin_tol_lsb 0.01
 }
 
-# The bisection. convert is a command prefix called with one input in LSB; it returns the
-# code (an integer 0..511) or raises an error. ends: the bracket's two ends, in the order they
-# are converted. Returns a dict: offset_lsb, lo, hi (the last bracket), points (a list of
-# {input code} in the order converted). Raises an error when the bracket does not straddle
-# 255/256, when the first point does not repeat, or on bad arguments.
-proc offset::search {convert ends resolution} {
-    if {[llength $ends] != 2} {
-        error "the bracket must have two ends, got \"$ends\""
-    }
-    lassign $ends first second
-    foreach v [list $first $second $resolution] {
-        if {![string is double -strict $v]} {
-            error "not a number: \"$v\""
+# The values a sample's log must print, each once.
+proc offset::log_keys {} {
+    set keys {tconv0 tstop te2 tpause e_deck vin2_lsb vin3_lsb tend}
+    foreach k {1 2 3} {
+        foreach p {code8 code7 code6 code5 code4 code3 code2 code1 code0 valid qhi outp outn pin_v} {
+            lappend keys c${k}_$p
         }
     }
-    if {$first == $second} {
-        error "the bracket's ends are equal ($first LSB)"
-    }
-    if {$resolution <= 0} {
-        error "the resolution must be positive, got $resolution"
-    }
-    set points {}
-    set c1 [offset::code_of $convert $first]
-    lappend points [list $first $c1]
-    set c2 [offset::code_of $convert $second]
-    lappend points [list $second $c2]
-    if {$first < $second} {
-        set lo $first; set clo $c1; set hi $second; set chi $c2
-    } else {
-        set lo $second; set clo $c2; set hi $first; set chi $c1
-    }
-    if {$clo > 255 || $chi < 256} {
-        error "the bracket does not straddle 255/256: code $clo at [offset::fmt $lo] LSB,\
-            code $chi at [offset::fmt $hi] LSB (want <= 255 at the low end, >= 256 at the high end)"
-    }
-    while {$hi - $lo > $resolution * (1.0 + 1e-9)} {
-        set mid [expr {0.5 * ($lo + $hi)}]
-        set c [offset::code_of $convert $mid]
-        lappend points [list $mid $c]
-        if {$c >= 256} {
-            set hi $mid
-        } else {
-            set lo $mid
-        }
-    }
-    set again [offset::code_of $convert $first]
-    lappend points [list $first $again]
-    if {$again != $c1} {
-        error "the first point did not repeat: code $c1 at [offset::fmt $first] LSB, then $again"
-    }
-    return [dict create offset_lsb [expr {0.5 * ($lo + $hi)}] lo $lo hi $hi points $points]
+    lappend keys valid_rises valid_falls valid_rise1 valid_rise2 valid_rise3 \
+        valid_fall1 valid_fall2 valid_fall3 done
+    return $keys
 }
 
-# One conversion through the converter command; its answer must be a code.
-proc offset::code_of {convert vin} {
-    set c [{*}$convert $vin]
-    if {![string is integer -strict $c] || $c < 0 || $c > 511} {
-        error "the converter gave \"$c\" at [offset::fmt $vin] LSB, not a code 0..511"
-    }
-    return [expr {int($c)}]
-}
-
-proc offset::fmt {x} { format %+.6f $x }
-
-# The code of one step from its ngspice log (the text). Raises an error that says what is
-# wrong when the run failed, the log is incomplete or garbled, VALID is not one pulse where
-# expected, or a pin is not at a rail. vdd: the supply, its half is the logic threshold.
-proc offset::read_step_log {text vdd} {
+# The values of a sample's ngspice log (its text) as a dict NAME -> number (off_NAME lines).
+# Error when ngspice stopped or reported an error, a value is missing, printed twice, no
+# finite number, or unknown.
+proc offset::read_log {text} {
     if {[string trim $text] eq {}} {
         error "empty ngspice log"
     }
     if {[regexp -nocase {timestep too small} $text]} {
         error "ngspice stopped: timestep too small"
     }
+    # the one planned pause prints "tran simulation interrupted"; an abort, a second
+    # interruption or an error line is a failed run
+    # ("tran simulation(s) aborted" for a first run, "simulation aborted" for a resumed one)
+    if {[regexp -nocase {simulation(\(s\))? aborted} $text]} {
+        error "ngspice aborted the transient"
+    }
+    set n [regexp -all -nocase {simulation interrupted} $text]
+    if {$n != 1} {
+        error "the transient was interrupted $n times, not once (the planned pause)"
+    }
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*error\y} $line]} {
             error "ngspice error: [string trim $line]"
         }
     }
-    set pins {code8 code7 code6 code5 code4 code3 code2 code1 code0 valid}
-    set keys {tend tvalid tread tstop}
-    foreach p $pins {lappend keys v_$p}
-    lappend keys valid_rises valid_falls valid_rise valid_fall done
+    set keys [offset::log_keys]
     set val [dict create]
     foreach line [split $text \n] {
-        if {[regexp {^\s*step_(\w+)\s*=\s*(.*?)\s*$} $line -> k v]} {
+        if {[regexp {^\s*off_(\w+)\s*=\s*(.*?)\s*$} $line -> k v]} {
             if {$k ni $keys} {
-                error "unknown value step_$k in the log"
+                error "unknown value off_$k in the log"
             }
             if {[dict exists $val $k]} {
-                error "step_$k printed twice in the log"
+                error "off_$k printed twice in the log"
             }
-            # a finite decimal number (string is double takes nan and inf)
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v]} {
-                error "step_$k is not a number: \"$v\""
-            }
-            dict set val $k $v
+            dict set val $k [residue::check_number off_$k $v]
         }
     }
     foreach k $keys {
         if {![dict exists $val $k]} {
-            error "step_$k missing from the log (the run stopped or the log is garbled)"
+            error "off_$k missing from the log (the run stopped or the log is garbled)"
         }
     }
+    return $val
+}
+
+# A logic level read from a pin: 1 or 0 within 10% of a rail, else an error.
+proc offset::level {name v vdd} {
+    if {$v == -1} {
+        error "no reading of $name (its measure failed, preset -1 kept)"
+    }
+    if {$v > 0.9 * $vdd && $v < 1.1 * $vdd} {
+        return 1
+    }
+    if {$v > -0.1 * $vdd && $v < 0.1 * $vdd} {
+        return 0
+    }
+    error "$name at [format %.3g $v] V, not within 10% of a rail"
+}
+
+# The sample from its log values (offset::read_log) and the supply: checks the run and
+# returns a dict: e (LSB), the conversions' inputs vin1..3 (LSB), codes code1..3, b9_1..3,
+# r8_1..3 (V), readings reading1..3 (LSB), and shift2, shift3 (each confirming conversion's
+# own reading minus its input: the same offset seen at -e +- 0.1 LSB). Error when the run
+# went wrong or the confirmation contradicts the estimate.
+proc offset::evaluate {val vdd} {
+    variable vref_v
+    variable lsb_v
+    variable step_lsb
+    variable sign_margin_v
+    variable deck_tol_lsb
+    variable pin_tol_lsb
     dict with val {}
     if {$done != 1} {
-        error "step_done is $done, not 1"
+        error "off_done is [offset::count $done], not 1"
     }
-    foreach t {tvalid tread tstop} {
-        if {[set $t] <= 0} {
-            error "step_$t is [set $t], not a time"
-        }
-    }
-    if {!($tvalid < $tread && $tread < $tstop)} {
-        error "times out of order: VALID at [offset::us $tvalid], reading at\
-            [offset::us $tread], end at [offset::us $tstop]"
+    # the times: the pause after conversion 1's reading and before the input step, and a
+    # transient that reached its end
+    set tread1 [expr {$tconv0 + 4.1e-6}]
+    if {!($tpause >= $tread1 && $tpause < $te2)} {
+        error "the run paused at [offset::us $tpause], not between conversion 1's reading at\
+            [offset::us $tread1] and the input step at [offset::us $te2]"
     }
     if {$tend < $tstop * (1.0 - 1e-6)} {
         error "the transient stopped at [offset::us $tend], before its end at [offset::us $tstop]"
     }
-    if {$valid_rises != 1 || $valid_falls != 1} {
+    # VALID: one pulse a conversion, rising with the code (tconv0 + 4 k us) before the
+    # reading, falling after it within the next cycle 0
+    if {$valid_rises != 3 || $valid_falls != 3} {
         error "VALID rose [offset::count $valid_rises] and fell [offset::count $valid_falls]\
-            in the run, not once each"
+            times in the run, not 3 each"
     }
-    if {$valid_rise < 0 || $valid_fall < 0} {
-        error "VALID's edge times were not measured (preset -1 kept)"
-    }
-    if {!($valid_rise >= $tvalid && $valid_rise < $tread)} {
-        error "VALID rose at [offset::us $valid_rise], not between [offset::us $tvalid] and\
-            [offset::us $tread]"
-    }
-    if {!($valid_fall > $tread && $valid_fall <= $tstop)} {
-        error "VALID fell at [offset::us $valid_fall], not between [offset::us $tread] and\
-            [offset::us $tstop]"
-    }
-    set code 0
-    foreach p $pins {
-        set v [set v_$p]
-        if {$v == -1} {
-            error "no reading of [string toupper $p] (its measure failed, preset -1 kept)"
+    foreach k {1 2 3} {
+        set r [set valid_rise$k]
+        set f [set valid_fall$k]
+        if {$r < 0 || $f < 0} {
+            error "VALID's edge times were not measured (preset -1 kept)"
         }
-        if {$v > 0.9 * $vdd && $v < 1.1 * $vdd} {
-            set bit 1
-        } elseif {$v > -0.1 * $vdd && $v < 0.1 * $vdd} {
-            set bit 0
-        } else {
-            error "[string toupper $p] at [format %.3g $v] V at the reading, not within 10%\
-                of a rail"
+        set tv [expr {$tconv0 + 4e-6 * $k}]
+        set tr [expr {$tv + 0.1e-6}]
+        if {!($r >= $tv && $r < $tr)} {
+            error "VALID rose at [offset::us $r], not between [offset::us $tv] and [offset::us $tr]"
         }
-        if {$p eq "valid"} {
-            if {!$bit} {
-                error "VALID low at the reading"
-            }
-        } else {
-            set code [expr {2 * $code + $bit}]
+        if {!($f > $tr && $f <= $tv + 0.45e-6)} {
+            error "VALID fell at [offset::us $f], not between [offset::us $tr] and\
+                [offset::us [expr {$tv + 0.45e-6}]]"
         }
     }
-    return $code
+    # each conversion's code, b9 and r8 from its pins, the bench's own reading
+    set out [dict create]
+    foreach k {1 2 3} {
+        set code 0
+        foreach p {code8 code7 code6 code5 code4 code3 code2 code1 code0} {
+            set code [expr {2 * $code + [offset::level "conversion $k [string toupper $p]"\
+                [set c${k}_$p] $vdd]}]
+        }
+        if {![offset::level "conversion $k VALID" [set c${k}_valid] $vdd]} {
+            error "VALID low at conversion $k's reading"
+        }
+        # Signs, from the circuit: mdac_core amplifies OUTP - OUTN = 2 x - d1 Vref = -r1 in
+        # 1B; set B samples OUT crossed in 2A (the reversal) and amplifies in even cycles,
+        # so OUTP - OUTN at the end of 8B is +r8. b9 is QHI, the upper comparator (RESP =
+        # OUTP, RESN = OUTN), latched in 9A at level zero: 1 when OUTP - OUTN > 0.
+        set b9 [offset::level "conversion $k QHI (b9)" [set c${k}_qhi] $vdd]
+        set r8 [expr {[set c${k}_outp] - [set c${k}_outn]}]
+        residue::check_sign $b9 $r8 $sign_margin_v
+        dict set out code$k $code
+        dict set out b9_$k $b9
+        dict set out r8_$k $r8
+        dict set out reading$k [residue::reading $code $b9 $r8 $vref_v]
+    }
+    set e [dict get $out reading1]
+    dict set out e $e
+    # the deck set conversions 2 and 3 from its own e: it must agree with the bench's, and
+    # the pins must carry 0, -e + step, -e - step at the sampling edges
+    if {abs($e_deck - $e) > $deck_tol_lsb} {
+        error [format "the deck's estimate %+.6f LSB differs from the bench's %+.6f LSB" \
+            $e_deck $e]
+    }
+    set want [list 0.0 [expr {-$e + $step_lsb}] [expr {-$e - $step_lsb}]]
+    foreach k {2 3} v [list $vin2_lsb $vin3_lsb] {
+        if {abs($v - [lindex $want [expr {$k - 1}]]) > $deck_tol_lsb} {
+            error [format "the deck set conversion %d to %+.6f LSB, not %+.6f LSB" $k $v \
+                [lindex $want [expr {$k - 1}]]]
+        }
+    }
+    foreach k {1 2 3} {
+        set pin [expr {[set c${k}_pin_v] / $lsb_v}]
+        set w [lindex $want [expr {$k - 1}]]
+        if {abs($pin - $w) > $pin_tol_lsb} {
+            error [format "conversion %d's input pins carried %+.4f LSB at its sampling edge,\
+                not %+.4f LSB" $k $pin $w]
+        }
+        dict set out vin$k $w
+    }
+    dict set out shift2 [expr {[dict get $out reading2] - [lindex $want 1]}]
+    dict set out shift3 [expr {[dict get $out reading3] - [lindex $want 2]}]
+    residue::confirm $e $step_lsb [dict get $out code2] [dict get $out code3]
+    return $out
 }
 
 proc offset::count {x} { expr {$x == int($x) ? int($x) : $x} }
 proc offset::us {t} { format "%.4g us" [expr {$t * 1e6}] }
 
 # The start-up lines of the run's ngspice (.spiceinit in its folder): one thread, the kit's
-# compiled models (found beside the model files that the header calls), and the start-up lines
-# of the configuration's [spice] section, as the sign-off's own decks get them.
+# compiled models (found beside the model files that the header calls), and the start-up
+# lines of the configuration's [spice] section, as the sign-off's own decks get them.
 proc offset::spiceinit {header_text config_text} {
     if {![regexp -line {^\s*\.lib\s+(\S+)/models/\S+} $header_text -> ngdir]} {
         error "no .lib of the kit's ngspice models in the header"
@@ -212,6 +221,7 @@ proc offset::spiceinit {header_text config_text} {
     if {[llength $osdi] == 0} {
         error "no compiled models (*.osdi) in [file join $ngdir osdi]"
     }
+    # numdgt 10: the values the bench recomputes from are printed to 10 digits
     set s "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
     foreach f $osdi {append s "osdi $f\n"}
     foreach line [offset::config_init $config_text] {append s "$line\n"}
@@ -252,12 +262,12 @@ proc offset::write_file {f text} {
     close $fh
 }
 
-# The step deck for one input (LSB): the template with its words replaced. Returns its text.
-proc offset::step_deck {tmpl_text vin header netlist adc seq} {
-    set d [string map [list @HEADER@ $header @NETLIST@ $netlist @ADC@ $adc @SEQ@ $seq \
-        @VIN_LSB@ [format %.9g $vin]] $tmpl_text]
+# The sample's deck: the template with its words replaced.
+proc offset::deck {tmpl_text header netlist adc seq} {
+    set d [string map [list @HEADER@ $header @NETLIST@ $netlist @ADC@ $adc @SEQ@ $seq] \
+        $tmpl_text]
     if {[regexp {@[A-Z_]+@} $d w]} {
-        error "the step template has a word that the bench does not replace: $w"
+        error "the deck template has a word that the bench does not replace: $w"
     }
     return $d
 }
@@ -286,86 +296,79 @@ proc offset::environment {} {
     if {![file readable $vvp]} {
         error "no sequencer $vvp (make views builds it)"
     }
+    if {![file executable /usr/bin/time]} {
+        error "no /usr/bin/time to take the run's CPU time"
+    }
     return [dict create header [file normalize $::env(SIGNOFF_HEADER)] \
         netlist [file normalize $::env(SIGNOFF_NETLIST)] \
         dir [file normalize $::env(SIGNOFF_DIR)] vdd $vdd]
 }
 
-# What every step of a sample shares, read once before the first run so that an edit of the
-# project's files during a sample cannot change its steps: the template, the start-up lines,
-# the sequencer's view. Returns envd with those added.
-proc offset::prepare {envd} {
+# The run: its folder $SIGNOFF_DIR/sample with the deck, .spiceinit and the sequencer's view
+# (a copy with the project's path in place of $ROOT); ngspice in it. Returns the log's text
+# and the CPU seconds (user + system) of the run.
+proc offset::run {envd} {
     variable root
     variable tmpl
-    dict set envd tmpl [offset::read_file $tmpl]
-    dict set envd init [offset::spiceinit [offset::read_file [dict get $envd header]] \
+    set dir [file join [dict get $envd dir] sample]
+    set init [offset::spiceinit [offset::read_file [dict get $envd header]] \
         [offset::read_file [file join $root signoff adc.toml]]]
-    dict set envd seq [string map [list {$ROOT} $root] \
+    set seq [string map [list {$ROOT} $root] \
         [offset::read_file [file join $root spice tolvern_seq_cosim.spice]]]
-    # a template word left over shows here, before any run
-    offset::step_deck [dict get $envd tmpl] 0 h n a s
-    return $envd
-}
-
-# The converter on transistors: one ngspice run of the step deck at input vin (LSB) in a new
-# folder $SIGNOFF_DIR/step_N. Returns the code; raises an error when the run failed.
-proc offset::ngspice_convert {envd vin} {
-    variable root
-    variable nstep
-    incr nstep
-    set dir [file join [dict get $envd dir] step_$nstep]
-    file delete -force $dir
-    file mkdir $dir
-    offset::write_file [file join $dir .spiceinit] [dict get $envd init]
-    offset::write_file [file join $dir tolvern_seq_cosim.spice] [dict get $envd seq]
-    set deck [offset::step_deck [dict get $envd tmpl] $vin [dict get $envd header] \
+    set deck [offset::deck [offset::read_file $tmpl] [dict get $envd header] \
         [dict get $envd netlist] [file join $root spice tolvern_adc.spice] \
         [file join $dir tolvern_seq_cosim.spice]]
-    offset::write_file [file join $dir offset_step.sp] $deck
-    set log [file join $dir ngspice.log]
-    set t0 [clock milliseconds]
+    file delete -force $dir
+    file mkdir $dir
+    offset::write_file [file join $dir .spiceinit] $init
+    offset::write_file [file join $dir tolvern_seq_cosim.spice] $seq
+    offset::write_file [file join $dir offset_sample.sp] $deck
     set here [pwd]
     cd $dir
-    set status [catch {exec ngspice -b offset_step.sp >& ngspice.log} msg]
+    set status [catch {exec /usr/bin/time -o cpu.txt -f "%U %S" \
+        ngspice -b offset_sample.sp >& ngspice.log} msg]
     cd $here
-    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set log [file join $dir ngspice.log]
     set text [expr {[file exists $log] ? [offset::read_file $log] : {}}]
-    if {[catch {offset::read_step_log $text [dict get $envd vdd]} code]} {
-        error "step $nstep at [offset::fmt $vin] LSB: $code (see $log)"
+    set cpu -1
+    if {[file readable [file join $dir cpu.txt]]} {
+        set t [offset::read_file [file join $dir cpu.txt]]
+        if {[regexp {(?n)^([0-9.]+) ([0-9.]+)\s*$} $t -> u s]} {
+            set cpu [expr {$u + $s}]
+        }
     }
-    if {$status} {
-        error "step $nstep at [offset::fmt $vin] LSB: ngspice exited with an error:\
-            [lindex [split $msg \n] 0] (see $log)"
-    }
-    puts [format "offset: step %d at %s LSB: code %d (%.0f s)" $nstep [offset::fmt $vin] \
-        $code $secs]
-    flush stdout
-    return $code
+    return [list $text $cpu $status [lindex [split $msg \n] 0] $log]
 }
 
 proc offset::main {argv} {
-    variable bracket
-    variable resolution
     if {[llength $argv] != 0} {
         error "takes no arguments (its settings come from signoff: SIGNOFF_HEADER,\
             SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD)"
     }
-    set envd [offset::prepare [offset::environment]]
+    set envd [offset::environment]
     set seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : {}}]
-    puts "offset: bracket $bracket LSB, resolution $resolution LSB, seed\
+    puts "offset: one run of three conversions, seed\
         [expr {$seed eq {} ? {none (no mismatch)} : $seed}]"
-    set t0 [clock milliseconds]
-    set r [offset::search [list offset::ngspice_convert $envd] $bracket $resolution]
-    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
-    set n [llength [dict get $r points]]
-    set codes {}
-    foreach p [dict get $r points] {lappend codes [lindex $p 1]}
-    puts [format "offset: %d runs in %.0f s (%.0f s a run); codes %s; last bracket %s .. %s LSB" \
-        $n $secs [expr {$secs / $n}] [join $codes { }] [offset::fmt [dict get $r lo]] \
-        [offset::fmt [dict get $r hi]]]
-    set off [dict get $r offset_lsb]
-    puts [format "offset_lsb = %.5f" $off]
-    puts [format "offset_abs_lsb = %.5f" [expr {abs($off)}]]
+    flush stdout
+    lassign [offset::run $envd] text cpu status msg log
+    puts [format "offset: ngspice took %s CPU-s" [expr {$cpu < 0 ? "unknown" : \
+        [format %.0f $cpu]}]]
+    if {[catch {offset::evaluate [offset::read_log $text] [dict get $envd vdd]} r]} {
+        error "$r (see $log)"
+    }
+    if {$status} {
+        error "ngspice exited with an error: $msg (see $log)"
+    }
+    foreach k {1 2 3} {
+        puts [format "offset: conversion %d at %+.4f LSB: code %d, b9 %d, r8 %+.5f V,\
+            reading %+.4f LSB" $k [dict get $r vin$k] [dict get $r code$k] [dict get $r b9_$k] \
+            [dict get $r r8_$k] [dict get $r reading$k]]
+    }
+    puts [format "offset: transition 255/256 at %+.4f LSB, confirmed by codes 256 and 255;\
+        offset seen from the confirming conversions %+.4f and %+.4f LSB" \
+        [expr {-[dict get $r e]}] [dict get $r shift2] [dict get $r shift3]]
+    puts [format "offset_lsb = %.5f" [dict get $r e]]
+    puts [format "offset_abs_lsb = %.5f" [expr {abs([dict get $r e])}]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -1,47 +1,27 @@
-# Tests of the offset search (benches/offset.tcl): the bisection against converters with a
-# known transition, the checks that must stop it, the reading of a step's ngspice log
-# (tests/cases/offset_step_*.log), and the script's refusal of a run outside signoff. No
-# test runs ngspice.
+# Tolvern -- tests of the offset bench (benches/offset.tcl) and the residue reading (benches/residue.tcl)
+# Known answers, logs of one sample's run (tests/cases/offset_sample_*.log) and the script's
+# refusal of a run outside signoff. No test runs ngspice.
 package require tcltest 2
 namespace import ::tcltest::*
 
-# the project root, from this file's place
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches offset.tcl]
 
-# A converter with its 255/256 transition at t LSB: code floor(256 + vin - t), kept in
-# 0..511, so that codes other than 255 and 256 also come out near the ends of a bracket.
-# Each call is logged in ::calls.
-proc fake_adc {t vin} {
-    lappend ::calls $vin
-    set c [expr {int(floor(256.0 + $vin - $t))}]
-    expr {$c < 0 ? 0 : ($c > 511 ? 511 : $c)}
+proc near {x t} { expr {abs($x - $t) <= 1e-9} }
+proc case_log {name} {
+    offset::read_file [file join $::root tests cases offset_sample_$name.log]
 }
-# The same converter with a transition that moves to t2 after n calls (a draw that does not
-# repeat, or stale data).
-proc drifting_adc {t n t2 vin} {
-    lappend ::calls $vin
-    set tt [expr {[llength $::calls] > $n ? $t2 : $t}]
-    expr {int(floor(256.0 + $vin - $tt))}
-}
-# A converter whose run fails at call n.
-proc failing_adc {t n vin} {
-    if {[llength $::calls] + 1 == $n} {
-        error "ngspice stopped: timestep too small"
+# a case's text with each {old new} pair replaced, all required to be there
+proc edit {text args} {
+    foreach {old new} $args {
+        if {[string first $old $text] < 0} {
+            error "test set-up: \"$old\" is not in the case"
+        }
+        set text [string map [list $old $new] $text]
     }
-    fake_adc $t $vin
+    return $text
 }
-# A converter with a reversed input (the code falls as the input rises).
-proc reversed_adc {t vin} { fake_adc [expr {-$t}] [expr {-$vin}] }
-
-proc search_offset {conv ends} {
-    set ::calls {}
-    set r [offset::search $conv $ends [expr {1.0/32}]]
-    return [dict get $r offset_lsb]
-}
-proc within {x t tol} { expr {abs($x - $t) <= $tol} }
-
-set tol [expr {1.0/32}]
+proc sample {text} { offset::evaluate [offset::read_log $text] 1.2 }
 
 # scratch folders outside the project, removed at the end
 set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
@@ -52,140 +32,168 @@ proc scratch {name} {
     return $d
 }
 
-# the known answer, on both sides of zero and at zero; a factor of 2 or a swapped sign would
-# move each answer but zero by 0.087 LSB or more, well over the tolerance of 1/32 LSB
-foreach {name t} {pos 0.3718 neg -0.6093 small 0.0871 zero 0.0 edge_hi 0.9903 edge_lo -0.9770} {
-    test offset-1.$name "known transition at $t LSB found within 1/32 LSB" -body {
-        within [search_offset [list fake_adc $t] {-1.0 1.0}] $t $tol
-    } -result 1
-}
-
-test offset-1.scale {1/32 LSB catches a factor of 2 and a swapped sign} -body {
-    set t 0.3718
-    set off [search_offset [list fake_adc $t] {-1.0 1.0}]
-    list [within $off $t $tol] [within [expr {2 * $off}] $t $tol] [within [expr {-$off}] $t $tol]
-} -result {1 0 0}
-
-test offset-1.middle {the offset is the middle of the last bracket: within 1/64 LSB} -body {
-    set r {}
-    foreach t {0.3718 -0.6093 0.0871 0.1 -0.44} {
-        lappend r [within [search_offset [list fake_adc $t] {-1.0 1.0}] $t [expr {1.0/64}]]
-    }
-    set r
-} -result {1 1 1 1 1}
-
-test offset-1.steps {nine conversions: both ends, six halvings, the first point again} -body {
-    search_offset [list fake_adc 0.3718] {-1.0 1.0}
-    list [llength $::calls] [lindex $::calls 0] [lindex $::calls 1] [lindex $::calls end]
-} -result {9 -1.0 1.0 -1.0}
-
-test offset-1.last_bracket {the last bracket is 1/32 LSB wide and holds the transition} -body {
-    set ::calls {}
-    set r [offset::search [list fake_adc 0.3718] {-1.0 1.0} [expr {1.0/32}]]
-    dict with r {}
-    list [expr {abs(($hi - $lo) - 1.0/32) < 1e-12}] [expr {$lo < 0.3718 && 0.3718 <= $hi}]
-} -result {1 1}
-
-# the bracket in both orders
-test offset-2.1 {bracket given high end first: same offset, first point is the high end} -body {
-    set a [search_offset [list fake_adc -0.2187] {-1.0 1.0}]
-    set b [search_offset [list fake_adc -0.2187] {1.0 -1.0}]
-    list [expr {$a == $b}] [within $b -0.2187 $tol] [lindex $::calls 0] [lindex $::calls end]
-} -result {1 1 1.0 1.0}
-
-test offset-2.2 {bracket ends as integers or with signs} -body {
-    within [search_offset [list fake_adc 0.5] {+1 -1}] 0.5 $tol
-} -result 1
-
-# brackets that miss the transition must fail
-test offset-3.1 {transition above the bracket: fails, does not converge to an end} -body {
-    search_offset [list fake_adc 1.4] {-1.0 1.0}
-} -returnCodes error -match glob -result {the bracket does not straddle 255/256: code 253 at -1.000000 LSB, code 255 at +1.000000 LSB*}
-
-test offset-3.2 {transition below the bracket: fails} -body {
-    search_offset [list fake_adc -1.3] {1.0 -1.0}
-} -returnCodes error -match glob -result {the bracket does not straddle 255/256: code 256 at -1.000000 LSB, code 258 at +1.000000 LSB*}
-
-test offset-3.3 {reversed converter (256 at the low end, 255 at the high end): fails} -body {
-    search_offset [list reversed_adc 0.1] {-1.0 1.0}
-} -returnCodes error -match glob -result {the bracket does not straddle*}
-
-test offset-3.4 {no bisection step is run after a bracket that misses} -body {
-    catch {search_offset [list fake_adc 1.4] {-1.0 1.0}}
-    llength $::calls
-} -result 2
-
-# the first point must repeat
-test offset-4.1 {first point that does not repeat: fails} -body {
-    search_offset [list drifting_adc 0.2 8 -1.5] {-1.0 1.0}
-} -returnCodes error -result {the first point did not repeat: code 254 at -1.000000 LSB, then 256}
-
-
-# a failed run stops the search with its reason
-test offset-5.1 {a failed run in the bisection fails the search} -body {
-    search_offset [list failing_adc 0.2 4] {-1.0 1.0}
-} -returnCodes error -result {ngspice stopped: timestep too small}
-
-test offset-5.2 {a converter that answers with no code fails the search} -body {
-    search_offset [list apply {{vin} {return ""}}] {-1.0 1.0}
-} -returnCodes error -result {the converter gave "" at -1.000000 LSB, not a code 0..511}
-
-test offset-5.3 {a code outside 0..511 fails the search} -body {
-    search_offset [list apply {{vin} {return 512}}] {-1.0 1.0}
-} -returnCodes error -match glob -result {the converter gave "512"*}
-
-# bad input to the search gets a clear error before any conversion
-foreach {name ends res msg} {
-    equal {0.5 0.5} 0.03125 {the bracket's ends are equal (0.5 LSB)}
-    one {1.0} 0.03125 {the bracket must have two ends, got "1.0"}
-    text {-1 x} 0.03125 {not a number: "x"}
-    res {-1 1} 0 {the resolution must be positive, got 0}
+# --- the reading: code - 256 + b9 - r8 / Vref, Vref = 0.6 V
+# Each answer moves by 0.1 LSB or more under Vref taken as 1.2 V (factor 2 on r8), a swapped
+# sign of r8, or b9 added with the wrong sign.
+foreach {name code b9 r8 want} {
+    below      255 1  0.12  -0.2
+    above      256 0 -0.09   0.15
+    far_below  254 0 -0.30  -1.5
+    far_above  257 1  0.48   1.2
+    zero       256 0  0.0    0.0
+    edge_hi    256 0 -0.6    1.0
 } {
-    test offset-6.$name "bad search input: $name" -body {
-        set ::calls {}
-        list [catch {offset::search [list fake_adc 0.1] $ends $res} m] $m [llength $::calls]
-    } -result [list 1 $msg 0]
+    test offset-1.$name "reading of code $code, b9 $b9, r8 $r8 V is $want LSB" -body {
+        set r [residue::reading $code $b9 $r8 0.6]
+        list [near $r $want] [near [expr {$code - 256 + $b9 - $r8 / 1.2}] $want] \
+            [near [expr {$code - 256 + $b9 + $r8 / 0.6}] $want] \
+            [near [expr {$code - 256 - $b9 - $r8 / 0.6}] $want]
+    } -result [list 1 [expr {$r8 == 0}] [expr {$r8 == 0}] [expr {$b9 == 0}]]
 }
 
-# reading a step's log
-proc case_log {name} {
-    offset::read_file [file join $::root tests cases offset_step_$name.log]
-}
-test offset-7.1 {a good log (a real run at -1 LSB, tt, no mismatch) gives its code} -body {
-    offset::read_step_log [case_log ok_254] 1.2
-} -result 254
-
-test offset-7.2 {a good log gives its code: 256, the weight of CODE8} -body {
-    offset::read_step_log [case_log ok_256] 1.2
-} -result 256
-
-foreach {name msg} {
-    empty       {empty ngspice log}
-    timestep    {ngspice stopped: timestep too small}
-    truncated   {step_v_code2 missing from the log (the run stopped or the log is garbled)}
-    garbled     {step_v_code4 is not a number: "1.2OO"}
-    nan         {step_valid_rise is not a number: "nan"}
-    short       {the transient stopped at 4.2 us, before its end at 5.85 us}
-    valid_two   {VALID rose 2 and fell 2 in the run, not once each}
-    valid_none  {VALID rose 0 and fell 0 in the run, not once each}
-    valid_late  {VALID rose at 5.72 us, not between 5.4 us and 5.7 us}
-    valid_long  {VALID fell at 5.9 us, not between 5.7 us and 5.85 us}
-    midlevel    {CODE3 at 0.61 V at the reading, not within 10% of a rail}
-    error_line  {ngspice error: Error: measure  vb  find(AT) : out of interval}
-    twice       {step_v_code0 printed twice in the log}
-    unmeasured  {no reading of CODE5 (its measure failed, preset -1 kept)}
-    untimed     {VALID's edge times were not measured (preset -1 kept)}
+foreach {name args msg} {
+    r8_over    {256 0 -0.61 0.6} {r8 of -0.61 V is outside +-Vref (0.6 V): no reading}
+    code_high  {512 0 0.1 0.6}   {code is not a code 0..511: "512"}
+    code_octal {0255 1 0.1 0.6}  {code is not a code 0..511: "0255"}
+    code_real  {255.0 1 0.1 0.6} {code is not a code 0..511: "255.0"}
+    code_neg   {-1 1 0.1 0.6}    {code is not a code 0..511: "-1"}
+    b9_two     {255 2 0.1 0.6}   {b9 is not 0 or 1: "2"}
+    r8_nan     {255 1 nan 0.6}   {r8_v is not a number: "nan"}
+    r8_inf     {255 1 inf 0.6}   {r8_v is not a number: "inf"}
+    r8_huge    {255 1 1e999 0.6} {r8_v is not a number: "1e999"}
+    r8_empty   {255 1 {} 0.6}    {r8_v is not a number: ""}
+    vref_zero  {255 1 0.1 0}     {vref_v must be positive, got 0}
 } {
-    test offset-8.$name "a bad step log must fail: $name" -body {
-        offset::read_step_log [case_log $name] 1.2
+    test offset-2.$name "bad reading input: $name" -body {
+        residue::reading {*}$args
     } -returnCodes error -result $msg
 }
 
-test offset-8.blank {a log of blank lines must fail} -body {
-    offset::read_step_log "\n  \n\n" 1.2
-} -returnCodes error -result {empty ngspice log}
+# --- b9 against the sign of r8, with the 10 mV level-zero margin
+test offset-3.1 {b9 agrees with r8's sign on each side; inside the margin either b9 passes} -body {
+    list [residue::check_sign 1 0.05 0.01] [residue::check_sign 0 -0.05 0.01] \
+        [residue::check_sign 0 0.009 0.01] [residue::check_sign 1 -0.009 0.01]
+} -result {1 1 1 1}
+test offset-3.2 {b9 = 1 with r8 below the margin fails} -body {
+    residue::check_sign 1 -0.05 0.01
+} -returnCodes error -result {b9 = 1 contradicts r8 = -0.05 V (b9 must be 1 when r8 > 0, beyond +-0.01 V)}
+test offset-3.3 {b9 = 0 with r8 above the margin fails} -body {
+    residue::check_sign 0 0.011 0.01
+} -returnCodes error -match glob -result {b9 = 0 contradicts r8 = 0.011 V*}
 
-# the run's set-up
+# --- the confirmation: 256 at -e + 0.1, 255 at -e - 0.1
+test offset-4.1 {256 above and 255 below the transition confirm} -body {
+    residue::confirm 0.15 0.1 256 255
+} -result 1
+foreach {name hi lo} {low_side 255 255 high_side 256 256 swapped 255 256 far 257 254} {
+    test offset-4.$name "codes $hi and $lo contradict the estimate" -body {
+        residue::confirm -0.35 0.1 $hi $lo
+    } -returnCodes error -match glob -result "the confirmation contradicts the estimate e = -0.3500 LSB: code $hi at +0.4500 LSB (want 256), code $lo at +0.2500 LSB (want 255)"
+}
+test offset-4.bad {a confirming code that is no code, or a step of zero, fails} -body {
+    list [catch {residue::confirm 0.1 0.1 256 x} m1] $m1 [catch {residue::confirm 0.1 0 256 255} m2] $m2
+} -result {1 {confirming code is not a code 0..511: "x"} 1 {step must be positive, got 0}}
+
+# --- one residue line and its shift (the dc_edges form)
+test offset-5.1 {a residue line parses, and its shift is input minus reading} -body {
+    set d [residue::parse_line "residue 3: vin_lsb = 0.25 code = 256 b9 = 0 r8_v = -0.21"]
+    list [dict get $d n] [near [residue::shift $d 0.6] -0.1]
+} -result {3 1}
+test offset-5.2 {a cut residue line fails} -body {
+    residue::parse_line "residue 1: vin_lsb = 0.25 code = 256"
+} -returnCodes error -match glob -result {not a residue line*}
+
+# --- a sample's log: known answers on each side of zero
+test offset-6.pos {known sample: offset +0.15 LSB (code 256, b9 0, r8 -0.09 V)} -body {
+    set r [sample [case_log pos]]
+    list [near [dict get $r e] 0.15] [dict get $r code1] [dict get $r b9_1] \
+        [dict get $r code2] [dict get $r code3] [near [dict get $r vin2] -0.05] \
+        [near [dict get $r vin3] -0.25] [near [dict get $r shift2] 0.15] \
+        [near [dict get $r shift3] 0.15]
+} -result {1 256 0 256 255 1 1 1 1}
+test offset-6.neg {known sample: offset -0.35 LSB (code 255, b9 1, r8 +0.21 V)} -body {
+    set r [sample [case_log neg]]
+    list [near [dict get $r e] -0.35] [dict get $r code1] [dict get $r b9_1] \
+        [near [dict get $r vin2] 0.45] [near [dict get $r vin3] 0.25]
+} -result {1 255 1 1 1}
+
+test offset-6.nominal {a real run (tt, no mismatch): code 256, b9 0, r8 -49.3 uV, e +8.217e-5 LSB} -body {
+    set r [sample [case_log nominal]]
+    list [expr {abs([dict get $r e] - 0.0000493 / 0.6) < 1e-9}] [dict get $r code1] \
+        [dict get $r b9_1] [dict get $r code2] [dict get $r code3] [dict get $r b9_3]
+} -result {1 256 0 256 255 1}
+
+# --- what must fail the sample
+foreach {name msg} {
+    contradict    {the confirmation contradicts the estimate e = +0.1500 LSB: code 255 at -0.0500 LSB (want 256), code 255 at -0.2500 LSB (want 255)}
+    truncated     {off_c2_code2 missing from the log (the run stopped or the log is garbled)}
+    garbled       {off_c1_outn is not a number: "6.45OO00000e-01"}
+    nan           {off_c1_outp is not a number: "nan"}
+    missing       {off_c1_qhi missing from the log (the run stopped or the log is garbled)}
+    timestep      {ngspice stopped: timestep too small}
+    stopped_twice {the transient was interrupted 2 times, not once (the planned pause)}
+} {
+    test offset-7.$name "a bad sample must fail: $name" -body {
+        sample [case_log $name]
+    } -returnCodes error -result $msg
+}
+
+test offset-7.empty {an empty or blank log fails} -body {
+    list [catch {sample ""} m1] $m1 [catch {sample "\n  \n"} m2] $m2
+} -result {1 {empty ngspice log} 1 {empty ngspice log}}
+
+# the same known log, each edit a fault that must fail it
+set pos [case_log pos]
+foreach {name edits msg} {
+    abort {"off_tend =" "tran simulation(s) aborted\noff_tend ="}
+        {ngspice aborted the transient}
+    abort_resumed {"off_tend =" "simulation aborted\noff_tend ="}
+        {ngspice aborted the transient}
+    no_pause {"tran simulation interrupted" ""}
+        {the transient was interrupted 0 times, not once (the planned pause)}
+    error_line {"off_tend =" "Error: measure  vb  find(AT) : out of interval\noff_tend ="}
+        {ngspice error: Error: measure  vb  find(AT) : out of interval}
+    twice {"off_done =" "off_c3_code0 = 1.2\noff_done ="}
+        {off_c3_code0 printed twice in the log}
+    unknown {"off_done =" "off_c4_code0 = 1.2\noff_done ="}
+        {unknown value off_c4_code0 in the log}
+    not_done {"off_done = 1.0000000000e+00" "off_done = 0"}
+        {off_done is 0, not 1}
+    short {"off_tend = 1.3850000000e-05" "off_tend = 1.1400000000e-05"}
+        {the transient stopped at 11.4 us, before its end at 13.85 us}
+    paused_early {"off_tpause = 5.5052000000e-06" "off_tpause = 4.8000000000e-06"}
+        {the run paused at 4.8 us, not between conversion 1's reading at 5.5 us and the input step at 5.55 us}
+    valid_four {"off_valid_rises = 3.0000000000e+00" "off_valid_rises = 4.0000000000e+00"}
+        {VALID rose 4 and fell 3 times in the run, not 3 each}
+    valid_untimed {"off_valid_rise2 = 9.4015300000e-06" "off_valid_rise2 = -1.0000000000e+00"}
+        {VALID's edge times were not measured (preset -1 kept)}
+    valid_late {"off_valid_rise3 = 1.3401530000e-05" "off_valid_rise3 = 1.3520000000e-05"}
+        {VALID rose at 13.52 us, not between 13.4 us and 13.5 us}
+    valid_long {"off_valid_fall1 = 5.8016100000e-06" "off_valid_fall1 = 6.2000000000e-06"}
+        {VALID fell at 6.2 us, not between 5.5 us and 5.85 us}
+    valid_low {"off_c2_valid = 1.2000000000e+00" "off_c2_valid = 0.0000000000e+00"}
+        {VALID low at conversion 2's reading}
+    midlevel {"off_c3_code4 = 1.2000000000e+00" "off_c3_code4 = 6.1000000000e-01"}
+        {conversion 3 CODE4 at 0.61 V, not within 10% of a rail}
+    unmeasured {"off_c1_code0 = 0.0000000000e+00" "off_c1_code0 = -1.0000000000e+00"}
+        {no reading of conversion 1 CODE0 (its measure failed, preset -1 kept)}
+    b9_wrong {"off_c1_qhi = 0.0000000000e+00" "off_c1_qhi = 1.2000000000e+00"}
+        {b9 = 1 contradicts r8 = -0.09 V (b9 must be 1 when r8 > 0, beyond +-0.01 V)}
+    deck_sign {"off_e_deck = 1.5000000000e-01" "off_e_deck = -1.5000000000e-01"}
+        {the deck's estimate -0.150000 LSB differs from the bench's +0.150000 LSB}
+    deck_input {"off_vin3_lsb = -2.5000000000e-01" "off_vin3_lsb = -5.0000000000e-02"}
+        {the deck set conversion 3 to -0.050000 LSB, not -0.250000 LSB}
+    pin_off {"off_c2_pin_v = -1.1718750000e-04" "off_c2_pin_v = -1.4500000000e-04"}
+        {conversion 2's input pins carried -0.0619 LSB at its sampling edge, not -0.0500 LSB}
+    pin_zero {"off_c1_pin_v = 0.0000000000e+00" "off_c1_pin_v = 4.7000000000e-05"}
+        {conversion 1's input pins carried +0.0201 LSB at its sampling edge, not +0.0000 LSB}
+} {
+    test offset-8.$name "an edited known log must fail: $name" -body {
+        sample [edit $pos {*}$edits]
+    } -returnCodes error -result $msg
+}
+
+# --- the run's set-up
 test offset-9.1 {the configuration's start-up lines are read from its [spice] section} -body {
     set c "include = \"x\"\n\[spice\]\n# init = \[\"no\"\]\noptions = \"a\"\ninit = \[\"set xtrtol=7\"\]\n"
     list [offset::config_init $c] [offset::config_init "\[spice\]\noptions = \"a\"\n"] \
@@ -210,28 +218,41 @@ test offset-9.3 {a header without the kit's models is refused} -body {
     offset::spiceinit ".option seed=1\n" ""
 } -returnCodes error -result {no .lib of the kit's ngspice models in the header}
 
-test offset-9.4 {the step deck: every word replaced, the input in LSB, nothing else varies} -body {
-    set t [offset::read_file $offset::tmpl]
-    set a [offset::step_deck $t 0.40625 /h.spice /n.spice /adc.spice /seq.spice]
-    set b [offset::step_deck $t -1.0 /h.spice /n.spice /adc.spice /seq.spice]
-    set da [split $a \n]; set db [split $b \n]
-    set diff {}
-    foreach la $da lb $db {if {$la ne $lb} {lappend diff $la $lb}}
-    list [regexp {@} $a] [regexp -all -line {^\.include /(h|n|adc|seq)\.spice$} $a] $diff
-} -result {0 4 {{.param vin_lsb=0.40625} {.param vin_lsb=-1}}}
+test offset-9.4 {the deck: every word replaced, each include once} -body {
+    set d [offset::deck [offset::read_file $offset::tmpl] /h.spice /n.spice /adc.spice /seq.spice]
+    list [regexp {@[A-Z_]+@} $d] [regexp -all -line {^\.include /(h|n|adc|seq)\.spice$} $d]
+} -result {0 4}
 
-test offset-9.5 {the step deck's input: differential vin_lsb LSB of 1.2 V / 512, split about 0.6 V} -body {
+test offset-9.5 {the deck's input: vid in LSB of 1.2 V / 512, split about 0.6 V} -body {
     set t [offset::read_file $offset::tmpl]
-    list [regexp -line {^\.param lsb=\{1\.2/512\}$} $t] \
-        [regexp -line {^Vinp vinp_s 0 \{0\.6\+0\.5\*vin_lsb\*lsb\}$} $t] \
-        [regexp -line {^Vinn vinn_s 0 \{0\.6-0\.5\*vin_lsb\*lsb\}$} $t]
+    list [regexp -line {^Bp vinp_s 0 v=v\(vicm\)\+0\.5\*v\(vid\)\*\{1\.2/512\}$} $t] \
+        [regexp -line {^Bn vinn_s 0 v=v\(vicm\)-0\.5\*v\(vid\)\*\{1\.2/512\}$} $t] \
+        [regexp -line {^Vicm vicm 0 0\.6$} $t]
 } -result {1 1 1}
 
 test offset-9.6 {a template word the bench does not know is refused} -body {
-    offset::step_deck "x @VIN_LSB@ @OTHER@\n" 0 h n a s
-} -returnCodes error -result {the step template has a word that the bench does not replace: @OTHER@}
+    offset::deck "x @HEADER@ @OTHER@\n" h n a s
+} -returnCodes error -result {the deck template has a word that the bench does not replace: @OTHER@}
 
-# the script outside signoff: a clear error, exit 1, nothing written
+test offset-9.7 {every value the bench requires is set by the deck} -body {
+    set t [offset::read_file $offset::tmpl]
+    set missing {}
+    foreach k [offset::log_keys] {
+        if {[regexp {^c[123]_(code[0-8]|valid)$} $k -> pin]} {
+            # the conversion loop: off_c{$k}_$node over a foreach that lists the pin
+            set ok [expr {[string first {let off_c{$k}_$node = } $t] >= 0
+                && [regexp -line "^ *foreach node( \\w+)* ${pin}( |\$)" $t]}]
+        } elseif {[regexp {^c[123]_(\w+)$} $k -> name]} {
+            set ok [expr {[string first "let off_c{\$k}_$name = " $t] >= 0}]
+        } else {
+            set ok [expr {[string first "let off_$k = " $t] >= 0}]
+        }
+        if {!$ok} {lappend missing $k}
+    }
+    set missing
+} -result {}
+
+# --- the script outside signoff: a clear error, exit 1, nothing written
 proc run_script {envset} {
     set saved [array get ::env SIGNOFF_*]
     foreach v [array names ::env SIGNOFF_*] {unset ::env($v)}
