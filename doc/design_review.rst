@@ -1,24 +1,170 @@
-Tolvern design review: cases held
-=================================
+Tolvern design review table
+===========================
 
-Cases from a second reading of the plan and the specification that held for the design,
-each with what the project does about it. Nothing in this reading was simulated; each
-case's check is named with the run that shows it.
+Every finding of the design reviews of Tolvern, each with its failing case, its severity,
+the fix or the reason for none, the test or run that covers it, its result and the run
+that made it. The findings are those of the Design review of the Tolvern plan (R1 to R11,
+by reading the plan before any circuit existed), of its review of the first landing (R12
+to R19, a reading of the landed schematics with runs of the project's benches), and of a
+second reading of the plan and the specification (case C1). All runs are on the schematic
+(xschem leaf cells, the kit's junction areas, estimated wire loads): nothing is drawn yet.
 
-1. A bias that never starts passes the start-up row
----------------------------------------------------
+Severity: *high*, a binding row can be met falsely or missed; *medium*, a budget or a
+margin is at risk, or a run cannot be made; *low*, the record is incomplete.
 
-The start-up row times each bias current until it stays within 2% of its final value. A
-constant-gm bias whose starter reacts only to the supply edge can start on the 1 us ramp
-and stay in its zero-current state on the 1 ms ramp; its final "currents" are then
-leakage, settled on themselves, and the settling time reads near zero. The row alone
-would pass a converter that stays dead on a slow supply.
+Runs: "CI" is ``.ci/run`` on a clean clone of the commit named in the README's results
+table; "design" is ``signoff sim signoff/adc.toml BENCH`` on the working tree at the date
+and time named (the circuit each bench includes is this commit's unless the row says
+otherwise); "crossings" and "mismatch" are the runs recorded in ``doc/crossings.md``.
 
-What the design does: the start-up bench (benches/startup.sp) gives every bias current a
-stated window around its design value, wide enough for the three corners and mismatch
-and far above leakage (IOTA 5.5 to 18 uA against 10 uA at tt; the bias block's supply
-current, its core current and branch B's drop across Rb likewise), after both ramps. It
-prints bias_final_ok and prints settle_us, the row's figure, only when every final current
-lies in its window, so a bias that never starts fails the row for want of its figure. The
-planted fault tests/faults/bias_no_startup.patch (the starter's drain label slipped to
-VSS) leaves the core off after the 1 us ramp at tt, and the row fails there.
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 22 18 20 8
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - result
+     - run
+   * - R1
+     - Residue held in phase A while the next set samples it: a gain bench reading OUT only at the end of amplify passes an OTA that has not re-settled at the sampling edge.
+     - high
+     - OTA settling budget covers the hold re-settling; the gain is read at the end of amplify and at the next set's sampling edge, the worse counting.
+     - mdac_gain prints both readings; gain_err_pct (row mdac_gain) is the worse.
+     - gain_err_pct 0.0087 / 0.0119 / 0.0554 % at tt / ss_cold / ff_hot (limit 0.1 %), the worse of the two readings; 0.0080 to 0.0451 % at the five crossings
+     - design: signoff sim mdac_gain, 2026-12-24 17:02 tree; crossings run A (doc/crossings.md); CI: the last CI run (README, Bench run times)
+   * - R2
+     - The reversal makes cycle 2's output step up to 2 Vref (1.2 V diff) with Cf_B's flip kicking the summing nodes by about 0.5 V diff; a budget for 0.6 V steps misses it.
+     - high
+     - OTA budget: the cycle-2 step to 0.02 % in 170 ns; the gain bench runs set B through the crossed cycle-2 transfer from +-0.58 V held.
+     - mdac_gain's set-B points through the crossed transfer; dc_codes converts code 3, whose cycle 2 makes the largest step; the fault crossed_sampling_straight aimed at mdac_gain.
+     - set B's crossed gain 1.99989 / 1.99976 / 2.00063 (tt / ss_cold / ff_hot); with the crossed sampling planted straight, mdac_gain reads 266.8 % at tt and the row fails; dc_codes converts code 3 to 3 at tt and ff_hot (ss_cold stops, R12); no cycle-2 plot yet
+     - design: mdac_gain and the fault on a patched copy, 2026-12-24; dc_codes f runs of 17:57; CI: the last CI run (README, Bench run times)
+   * - R3
+     - OTA gain budgeted at ss_cold only: about 72 dB at ff_hot, most of the 0.1 % gain row; the swing needed is about 0.31 V a side.
+     - medium
+     - Budget >= 80 dB at ss_cold and ff_hot over +-0.32 V a side.
+     - Design bench ota_gain (gain at 0 and +-0.32 V a side) at every corner; mdac_gain at every corner.
+     - gain_db_min 86.92 / 86.91 / 83.66 dB (tt / ss_cold / ff_hot); 80.47 dB at ff, 85 C, 1.08 V after the mend of R15
+     - design: signoff sim ota_gain, 2026-12-24 17:02 tree; crossings run A
+   * - R4
+     - A level-zero control active in cycle 9 only leaves b9 at +Vref/4 and moves every code a quarter LSB, half the offset row.
+     - high
+     - Level zero over 8B + 9A by two controls (lz_b, lz_a), each gated by its own phase in the switch drivers.
+     - Design bench comparator_levels: both +-Vref/4 levels and level zero (0 +- 10 mV) at every corner.
+     - level zero 0 +- 0.25 mV (the bisection's resolution) at tt and at the four crossings; levels within 0.75 mV of +-150 mV; over 20 mismatch samples at tt level zero has mean +3.05 mV, sigma 8.37 mV, worst +20.75 mV: outside 0 +- 10 mV in 6 samples (0.035 LSB at the input at worst; listed open)
+     - design: comparator_levels at tt (17:51, with a narrower last delay inverter since put back), crossings run B (18:02) and make mismatch (18:13), 2026-12-24
+   * - R5
+     - Cycle 1 starts from the idle: a clamped or floating summing node carries another charge than in cycles 2 to 8, and about 0.23 LSB at 5 mV of OTA offset escapes the reversal.
+     - high
+     - The OTA idles in unity gain from 9B to the early edge of 1B, never clamped, never floating.
+     - mdac_gain runs set A from the real idle into 1B and prints cycle1_offset_mv; the offset row over 20 samples.
+     - cycle1_offset_mv -0.54 / +0.15 / -0.37 mV (tt / ss_cold / ff_hot); over 20 mismatch samples mean -0.58 mV, worst -0.87 mV; offset row: 19 of 20 samples within 0.121 LSB, one stopped (R12)
+     - design: mdac_gain 2026-12-24 17:02 tree and make mismatch 17:21; offset: signoff sim, tree of 17:17; CI: the last CI run (README, Bench run times)
+   * - R6
+     - Hold configuration load about 0.75 pF a side against 0.3 pF in amplify: an OTA sized for 65 deg at the amplify load drops near 49 deg in hold.
+     - high
+     - Unity-gain frequency, phase margin and settling stated at the hold load (>= 0.8 pF a side).
+     - loop runs amplify and hold for each set, the worse as dm_pm_deg and cm_pm_deg (rows loop_pm, cm_loop_pm).
+     - dm_pm_deg 85.79 / 65.36 / 80.59, cm_pm_deg 67.43 / 57.40 / 65.55 (tt / ss_cold / ff_hot), worst of amplify, hold and idle; met (limits 60 and 45)
+     - design: signoff sim loop, 2026-12-24 17:02 tree; CI: the last CI run (README, Bench run times)
+   * - R7
+     - In-loop switches (flip, DAC) sized for a 60 ns track RC put a pole near 45 MHz, about 12 deg at a 10 MHz crossover.
+     - medium
+     - Each in-loop switch pole >= 20x the crossover (the flip switches are 8u/16u transmission gates).
+     - loop on mdac_core with its switches and estimated wire loads; extracted once the core is drawn.
+     - as R6: switches in, wire loads estimated; not yet extracted (the core is not drawn)
+     - as R6
+   * - R8
+     - The loop bench with frozen clocks has no DC path at the summing nodes: the operating point is set by leakage and the margin reads falsely; a failed measure keeps another state's value.
+     - high
+     - Bench-only DC paths (>= 1 GOhm, in the capacitors' ratio); the operating point checked in each state; each state's measures required.
+     - loop prints each state's output common mode and difference and fails beyond 10 mV or on a missing measure; tests/loop_pm.test plants points 20 and 50 mV off.
+     - every state's operating point within 10 mV at the three corners and five crossings; at ff, 85 C, 1.08 V the held residues leaked against the 1 GOhm paths and a DC servo on the held sources now holds them (doc/failures.md); tests/loop_pm.test passes
+     - design: loop, crossings run A; tests: tclsh tests/all.tcl
+   * - R9
+     - An offset search on stale or missing data (a sequencer that does not restart, a failed measure keeping the previous code, a bracket that misses) converges silently.
+     - high
+     - The offset is read from the converter's own residue in one run a sample, VALID counted, and confirmed by two conversions either side of the transition (the bisection is gone).
+     - tests/offset.test (known code and residue, each side, a contradicting confirmation, garbled and truncated logs); the offset row over 20 samples.
+     - tests/offset.test: 70 pass; 20 samples at tt: 19 measured and confirmed (the confirming conversions agree with the residue's estimate to 0.0035 LSB), worst 0.121 LSB; sample 9 stopped on timestep too small and the bench refused a figure, as it must
+     - design: signoff sim offset, tt, 20 samples, tree of 17:17; CI: the last CI run (README, Bench run times)
+   * - R10
+     - A step that waits for the output register costs a conversion more each step.
+     - low
+     - Each conversion's code is read in the same run, three conversions a sample.
+     - The offset bench's CPU-s a sample, recorded in the README.
+     - three conversions in one run a sample, 353 to 516 CPU-s a sample at tt on a loaded machine (nine runs, about 25 min, before)
+     - design: signoff sim offset, tree of 17:17
+   * - R11
+     - CI meets 30 minutes only with perfect packing, with budgets for the schematic at one corner.
+     - medium
+     - 25 % headroom; each bench's measured CPU time at ss_cold in the README; the benches and faults at most 12,000 CPU-s.
+     - README table of CPU-s at ss_cold; CI wall time from .ci/run.
+     - CPU-s a bench at ss_cold in the README; the CI wall time of the last CI run there (README, Bench run times)
+     - CI: the last CI run (README, Bench run times)
+   * - R12
+     - The whole-converter transient costs about 85 CPU-s a conversion at tt and stops on 'timestep too small' for inputs away from the code centres (6 of 9 runs over three corners).
+     - high
+     - Partly: the bridges of the switch drivers confined by CK and the clock non-overlap lengthened (timing faults found on the way); the offset read from the residue in one run of three conversions. The stop's cause is found down to the first NaN: a square root of a value rounded below zero inside the kit's compiled PSP103 junction model (its SRH term) in a Newton iterate, which ngspice's OSDI interface then retries from, so the run cannot recover (doc/failures.md). No circuit or deck change that prevents it is found yet; the decks keep trtol 1, so the cost is not halved.
+     - dc_edges at three corners with no run stopping; CPU-s a conversion by rusage (doc/failures.md); the offset bench at three conversions a sample; CI wall time.
+     - open: runs still stop (dc_codes at ss_cold, dc_edges at ss_cold and ff_hot, one offset sample, the ff, 85 C, 1.08 V crossing); a conversion costs about 120 to 140 CPU-s at tt on a loaded machine, about 85 estimated idle, against 40; xtrtol 7 halves it but stops every corner (doc/failures.md, table there)
+     - design: dc_codes, dc_edges, offset, convert2 runs of 2026-12-24; CI: the last CI run (README, Bench run times)
+   * - R13
+     - mdac_gain and loop fed the OTA an ideal 10 uA at every corner, where the bias block gives 6.9 uA at ss_cold and 15.2 uA at ff_hot.
+     - high
+     - Both decks take IBIAS from the converter's bias block and print the current (iota_ua).
+     - mdac_gain and loop at tt, ss_cold and ff_hot on the bias block.
+     - IOTA 10.20 / 6.91 / 15.19 uA from the bias block; mdac_gain, loop_pm and cm_loop_pm met at the three corners on it (R1, R6)
+     - design: mdac_gain and loop, 2026-12-24 17:02 tree; CI: the last CI run (README, Bench run times)
+   * - R14
+     - The loop bench left the unity-gain idle out of the judged worst.
+     - medium
+     - The idle counts in dm_pm_deg and cm_pm_deg.
+     - loop prints the idle state's margins and judges them.
+     - the idle is judged: it is the worst differential margin at ss_cold (65.36 deg) and ff_hot, and the worst common-mode margin at ss_cold (57.40 deg); met
+     - design: loop, 2026-12-24 17:02 tree
+   * - R15
+     - The output PMOS at the fast, hot, low-supply crossing (ff, 85 C, 1.08 V) runs out of headroom: ota_gain 70.9 dB there against the 80 dB budget.
+     - medium
+     - The OTA's stage-1 loads and cascodes widened into weak inversion, the sink at L = 6 um, the driver 120u/0.5u, and VCMO 0.55 V so that driver and sink share the output headroom at 1.08 V; the loop bench holds its residues with a DC servo against hot switch leakage.
+     - make crossings: ota_gain, mdac_gain, loop, comparator_levels, startup and a two-conversion converter run at the crossings (doc/crossings.md).
+     - ota_gain 66.1 dB there on the bias block before the mend, 80.47 dB after; mdac_gain 0.0451 %, loop met, startup met at every crossing; the two-conversion converter run converts exactly at three crossings and stops at ff, 85 C, 1.08 V (R12, listed open)
+     - crossings runs A and B, 2026-12-24 (doc/crossings.md)
+   * - R16
+     - The capacitor array has 12 units at an edge and 4 inside: 0.05 to 0.2 % of systematic ratio error from the perimeter term.
+     - high
+     - Not yet: a full dummy ring with equal edge exposure for each capacitor and shielded summing-node wires come with the drawn core (signoff/pending: mdac_core_layout).
+     - mdac_gain_drawn on the extracted core (not built yet).
+     - not built
+     - -
+   * - R17
+     - The OTA's common-mode sense resistors are 1.9 mm rppd bars.
+     - low
+     - Not yet: rhigh with its bends stated comes with the drawn core (signoff/pending: mdac_core_layout).
+     - loop at three corners after the change; LVS of the drawn core (not built yet).
+     - not built
+     - -
+   * - R18
+     - dc_codes converts code centres only, so a transition moved by up to 1.5 LSB still passes.
+     - medium
+     - A design bench dc_edges converts a quarter LSB either side of four transitions (63/64, 255/256, 319/320 at the first-cycle level, 447/448) and +-0.62 V, and prints each transition's shift from the residue readout (benches/edges_meas.tcl).
+     - dc_edges at tt, ss_cold, ff_hot; tests/edges_meas.test.
+     - at tt: worst code error 0 over the ten inputs; shifts +0.164 (63/64), -0.0001 (255/256), -0.054 (319/320), -0.164 LSB (447/448), all within 0.25 LSB (their sign and size follow the input: a gain error of about 0.085 %, not yet traced); at ss_cold and ff_hot the run stops (R12)
+     - design: signoff sim dc_edges with benches/edges_meas.tcl on its log, tree of 17:57 (tt), 18:04 (ff_hot), this commit (ss_cold)
+   * - R19
+     - The review table lived in another file, without severity.
+     - low
+     - This table, with every finding of both readings.
+     - This file.
+     - doc/review.md removed; this table holds every finding
+     - this file
+   * - C1
+     - A constant-gm bias whose starter reacts only to the supply edge can stay in its zero-current state on the 1 ms ramp; its leakage 'settles' at once and the start-up row passes a dead converter.
+     - high
+     - The start-up bench gives every bias current a window around its design value (IOTA 5.5 to 18 uA against 10 uA at tt) and prints settle_us only when each final current lies in it.
+     - startup at every corner; the fault bias_no_startup (the starter's drain label slipped to VSS) must fail the row bias_startup.
+     - settle_us 0.061 / 0.303 / 0 us at tt / ss_cold / ff_hot (limit 10), every current in its window; the planted fault bias_no_startup fails the row
+     - design: signoff sim startup, 2026-12-24; CI: the last CI run (README, Bench run times)

@@ -34,28 +34,41 @@ first cycle, so that the OTA's offset of the first cycle cancels against the oth
 
 ## Results
 
-From the CI run of commit 17ad470 (`.ci/run` on a clean clone, 2026-12-24), schematic: the
-xschem leaf cells with the kit's junction areas and estimated wire loads; no block is drawn
-yet, and the model, the logic bench and the flow are not built (signoff/pending). Row
-figures are signoff's; "design" rows have no locked limit.
+Schematic figures: the xschem leaf cells with the kit's junction areas and estimated wire
+loads; no block is drawn yet, and the model, the logic bench and the flow are not built
+(signoff/pending). Row figures are signoff's; "design" rows have no locked limit. Each
+figure names its run: "CI" is the CI run named under Bench run times, "sim" a `signoff sim`
+run of one bench at one corner on the working tree of 2026-12-24 that this commit holds.
 
 | row or figure | limit | tt | ss_cold | ff_hot | run | status |
 |---|---|---|---|---|---|---|
-| convert_tt, dc_codes: worst code error over ten DC inputs (max_err_lsb) | <= 1 LSB | 0 | 0 | 0 | CI, dc_codes | met |
-| offset: worst of 20 mismatch samples (offset_abs_lsb) | <= 0.5 LSB | 0.109 (19 of 20 samples) | - | - | CI, offset | no figure: sample 11 stopped (pending) |
-| power while converting (power_mw) | <= 1.6 mW | 0.250 | - | - | CI, power | met |
-| mdac_gain: gain error, worst set and reading (gain_err_pct) | <= 0.1 % | none | none | none | CI, mdac_gain | no value in CI (cshunt, fixed since; 0.0091 % at tt by signoff sim) |
-| loop_pm: amplify-phase loop (dm_pm_deg) | >= 60 deg | 88.5 | 90.8 | 85.2 | CI, loop | met |
-| cm_loop_pm: CMFB loop (cm_pm_deg) | >= 45 deg | 66.8 | 66.0 | 63.7 | CI, loop | met |
-| bias_startup: settling after the supply ramps (settle_us) | <= 10 us | 0.061 | 0.302 | 0 | CI, startup | met |
-| design: OTA DC gain over +-0.32 V a side (gain_db_min) | budget >= 80 dB | 82.6 | 81.0 | 79.2 | design, ota_gain | ff_hot 0.8 dB short |
-| design: comparator levels (level_hi_mv / level_zero_mv) | 0 +- 10 mV for level zero | 149.75 / 0.25 | 150.25 / -0.25 | 149.75 / 0.25 | design, comparator_levels | met |
+| convert_tt, dc_codes: worst code error over ten DC inputs (max_err_lsb) | <= 1 LSB | 0 | stops at 5.016 us | 0 | sim, dc_codes | met at tt and ff_hot; no figure at ss_cold (pending) |
+| offset: worst of 20 mismatch samples (offset_abs_lsb) | <= 0.5 LSB | 0.121 (19 of 20 samples) | - | - | sim, offset | no figure: sample 9 stopped (pending) |
+| power while converting (power_mw) | <= 1.6 mW | 0.250 (earlier tree) | - | - | sim, power | not run on this tree |
+| mdac_gain: gain error, worst set and reading (gain_err_pct) | <= 0.1 % | 0.00872 | 0.01193 | 0.05541 | sim, mdac_gain | met |
+| loop_pm: amplify-phase and idle loops (dm_pm_deg) | >= 60 deg | 85.79 | 65.36 | 80.59 | sim, loop | met |
+| cm_loop_pm: CMFB loop (cm_pm_deg) | >= 45 deg | 67.43 | 57.40 | 65.55 | sim, loop | met |
+| bias_startup: settling after the supply ramps (settle_us) | <= 10 us | 0.061 | 0.303 | 0 | sim, startup | met |
+| design: OTA DC gain over +-0.32 V a side (gain_db_min) | budget >= 80 dB | 86.92 | 86.91 | 83.66 | sim, ota_gain | met (80.47 at ff, 85 C, 1.08 V: doc/crossings.md) |
+| design: dc_edges, worst code error and largest transition shift | shift explained above 0.25 LSB | 0 LSB, 0.164 LSB | stops | stops | sim, dc_edges | stops at ss_cold and ff_hot (pending) |
 | model_agreement, no_missing_codes, sndr, logic_bench, logic_reset, flow rows | | | | | | not built |
 
-The ten DC inputs converted to their ideal codes 3, 64, 128, 191, 255, 256, 320, 384, 447
-and 508 at every corner; each code is read one conversion after its sample, with the
-residue's sign reversed after the first cycle (set B samples the output crossed in cycle
-2) and the ninth decision made by the upper comparator at level zero.
+The crossings of the specification's ranges and the mismatch of the gain and the comparator
+levels are in doc/crossings.md (`make crossings`, `make mismatch`, outside CI); the design
+review's findings with their runs in doc/design_review.rst; each design failure with its
+cause and fix in doc/failures.md.
+
+The offset bench reads the converter's offset from one run of three conversions a sample:
+0 V, whose code and final residue give the offset by the algorithm's equation, then two
+conversions a tenth of an LSB either side of the transition that confirm it.
+
+The open problem (design review R12, doc/failures.md, Whole converter): whole-converter
+transients stop on 'timestep too small' at some inputs and corners (dc_codes at ss_cold,
+dc_edges at ss_cold and ff_hot, one offset sample). The first NaN is born inside the kit's
+compiled PSP103 model (its junction model's SRH term, a square root of a value rounded
+below zero) in a Newton iterate, and ngspice's OSDI interface retries from that iterate, so
+the run cannot recover. A conversion costs about 120 to 140 CPU-s at tt against the aim of
+40.
 
 ## Set-up
 
@@ -66,6 +79,9 @@ Two commands do all the set-up on a fresh machine with the tools below:
     make test   # the measurement-code tests, the gate-level check of the sequencer,
                 # and signoff run on every configuration in signoff/
 
+Outside CI: `make crossings` and `make mismatch` (doc/crossings.md), and the design bench
+dc_edges (`signoff sim signoff/adc.toml dc_edges --corner tt`).
+
 Tools the project needs: the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), ngspice
 45 with d_cosim, xschem, Icarus Verilog, Yosys with read_slang, tclsh with tcllib, and the
 sign-off tool `signoff`. `signoff run signoff/adc.toml` judges the converter against the
@@ -75,13 +91,12 @@ runs `make test` with an empty HOME and prints `signoff/pending`.
 
 ## Bench run times
 
-Measured in the CI run of 17ad470 (8 cores, fully loaded): dc_codes 1404 s at ss_cold
-(1432 s tt, 1449 s ff_hot) against a 3-minute budget; an offset sample about 25 min at tt
-(nine one-conversion runs) against 2; power 1127 s at tt against 10 min; loop 11 s and
-startup 10 s at ss_cold; mdac_gain gave no value in that run. The whole `make test` took
-87 minutes against CI's aim of 30 (see doc/failures.md and the pending row run_time).
-The CI verdict of that run was SIGNOFF FAIL, for mdac_gain alone beyond the pending list;
-the fix (cshunt moved into the converter decks) has not yet had its CI run.
+CPU-s a bench at ss_cold, `signoff sim` on a shared 8-core machine (working tree of
+2026-12-24): mdac_gain 97, loop 118, ota_gain 2.4, startup 78. The whole converter at tt:
+dc_codes 1206 to 1387 CPU-s (ten conversions, 120 to 139 CPU-s each on a loaded machine),
+an offset sample 347 to 516 CPU-s (three conversions), power about 1130 CPU-s (one
+conversion, the sequencer as kit cells). The table of CPU-s against each change is in
+doc/failures.md (Whole converter).
 
 ## Layout of the repository
 

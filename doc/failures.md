@@ -60,11 +60,106 @@ them (bench, corner, schematic unless said).
   without cshunt the same bench gave 0.0091 % at tt. Fix: cshunt is set in the converter
   decks (dc_codes, the offset step, power) only; the CI run with this split is still to come.
 
+- **The converter transient stops on 'timestep too small' at the comparators' clock edge
+  (design review R12; open).** Runs of 2026-12-24 (signoff sim, schematic): dc_edges stopped
+  at tt 2.207 us (a variant with xtrtol 7), ss_cold 3.814, 5.815, 7.014, 7.408, 15.42 and
+  18.614 us, ff_hot 0.2075, 6.609 and 23.007 us, on successive working trees; dc_codes at
+  ss_cold 5.016 us on the tree of this commit; one offset sample (seed 9, tt) at 7.010 us;
+  the two-conversion crossing run at ff, 85 C, 1.08 V at 2.210 us. Every stop read node by
+  node falls where both comparators' latch clock CLKS starts to rise (their delay chain
+  switching), 7 to 14 ns after a rising CLK edge, latches not yet fired; with `set ngdebug`
+  ngspice prints 'node vdd is nan' at each retry: a Newton iterate turns NaN, and every
+  retry down to 1.25e-20 s fails alike, so no node is named. In one reproducer (ff_hot,
+  207.5 ns) holding the sequencer's clock or its outputs from just before the edge removed
+  the stop, so the stop needs the d_cosim sequencer's output change as well as the
+  comparators' edge. What was tried and only moved the stop: xtrtol 7, the d_cosim delay
+  0.3 to 1 ns, bands and delays on the input bridge, the sequencer clocked from PH_Ae, 1 ns
+  output ramps, the comparator fired on PH_A with a 3 ns lead, the last delay inverter
+  narrowed, the clock generator's non-overlap RC lengthened, reltol 1e-4, itl4 50, bypass 0.
+  Where the NaN is born (runs of 2026-12-24, working tree of commit 4083397, schematic;
+  diagnosis only, outside the project: ngspice under gdb with the floating-point trap on
+  invalid operations switched on at the first model evaluation, and the stack searched for
+  the device's name at the trap). In three stops, dc_codes at ss_cold (5.016 us), dc_edges
+  at ff_hot (6.6085 us) and dc_codes at tt with xtrtol 7 and KLU (13.41 us), the first
+  invalid operation is one and the same instruction of the kit's compiled PSP103 model
+  (psp103.osdi), a square root of -7.8e-10, -2.1e-8 and -2.5e-9; by its constants and
+  form it is the JUNCAP2 junction model's SRH term, wsrhstep = 1 - sqrt(1 - 2 psi* /
+  (vbi - vjsrh)), whose argument is a cancellation that can round below zero. The
+  transistors named at the traps were a kit cell's stack NMOS in the switch drivers
+  (and2 x60, its stack node at -0.14 V at the last accepted point), a kit inverter's PMOS
+  in the switch drivers and a comparator switch. The last accepted point before the stop
+  is sane (every node within -0.3 to 1.7 V, steps of 0.2 ns), and the trap is the first
+  invalid operation of the whole run, so the NaN is born in a Newton iterate; runs that stopped also
+  print the kit resistor model's warning "V(i1,c) voltage is greater than specified by
+  vmax" for the OTA's sense resistors, a sign of iterates far outside the supply. Why it
+  never recovers (read in ngspice's public source, its OSDI load routine): the models are
+  evaluated at the last Newton iterate also when a step is retried, so once an iterate is
+  NaN every retry is NaN, down to 1.25e-20 s. What did not help: KLU (dc_edges ss_cold stopped at
+  6.616 us), KLU with xtrtol 7 (stops in 4 of 6 runs: dc_codes tt 13.41 us and ss_cold
+  9.016 us, dc_edges ss_cold 2.616 us and ff_hot 19.41 us), pivtol 1e-10 (the same stop
+  to the last digit, so no small pivot), the kit resistors' thermal node grounded (the
+  same stop), the induced gate noise off in every transistor (swign 0 by altermod, a
+  wrong first suspect: stops at 3.416 and 6.211 us), cshunt 1 fF and a 1 ns step limit
+  (dc_codes ss_cold stopped at 2.616 us with both). Open: the node whose Newton update
+  overshoots, and a circuit or deck change that keeps the iterates inside the rails.
+  Fix: none yet; the rows that stop are on the pending list.
+- **Cost a conversion not halved (design review R12; open).** CPU-s of dc_codes (ten
+  conversions, 42.6 us) at tt, ngspice's own analysis time on an 8-core machine carrying 4
+  to 8 runs (3.5 to 3.9 ms a Newton iteration against 2.7 ms on an idle core):
+
+  | change | run | CPU-s | CPU-s a conversion | Newton iterations |
+  |---|---|---|---|---|
+  | none (commit 61c129e, trtol 1 under XSPICE) | dc_codes tt | 1206 | 120.6 | 297,251 |
+  | set xtrtol=7 (all nodes saved) | dc_codes tt, ngspice -b | 705 | 70.5 | 168,352 |
+  | bridges confined by CK, xtrtol=7 | dc_codes tt, ngspice -b | 672 | 67.2 | 167,797 |
+  | this commit's circuit, trtol 1 | dc_codes tt | 1387 | 138.7 | 316,500 |
+  | none (commit 61c129e) | dc_edges tt, ngspice -b | 1199 | 119.9 | 295,819 |
+  | set xtrtol=7 | dc_edges tt, ngspice -b | 640 | 64.1 | 167,460 |
+  | this commit's circuit, trtol 1 | dc_edges tt | 1364 | 136.4 | 315,011 |
+  | this commit's circuit, trtol 1 | dc_codes ff_hot | 1282 | 128.2 | 312,036 |
+
+  xtrtol 7 is the one large lever (1.77 times fewer iterations) and stops runs at every
+  corner (above), so the decks keep trtol 1. At 2.7 ms an iteration this commit's circuit
+  would take about 85 CPU-s a conversion on an idle core (an estimate from the iteration
+  count, not a measurement). Not yet tried: the DAC digits stored in the sequencer instead
+  of the switch drivers (about 15 % fewer devices), KLU on this circuit.
+- **Switch-driver bridges closed a set's loop before phase B.** Read in a dc_codes run at
+  tt (commit 61c129e's circuit): set B's bottom plates left OUT (B_BSO) 1.63 ns after the
+  CLK edge that ends 6A, and B_CONN, then B_DZ, closed at 2.22 and 2.51 ns, 4 ns before
+  PH_B. Cause: the bridge term (hold AND amp) of A_CONN, B_CONN and LZ, meant for the gap
+  after amplify, is also true in the gap before phase B, because the hold control is
+  registered at the end of the phase A before amplify; the sampling and DAC switches were
+  then 0.6 to 0.9 ns apart (the d_cosim delay) against the plan's 4 ns. Fix: the bridge is
+  (hold AND amp AND CK), CK the buffered CLK from clkgen (high over the B-to-A gap only);
+  the idle keeps its bridge. Codes and cost unchanged (dc_codes tt). Open: the MDAC gain
+  bench drives its switches from its own copy of the driver logic, which does not have the
+  CK term yet.
+- **Clock non-overlap 3.26 ns at ff_hot** (PH_B fall to PH_Ae rise; PH_A fall to PH_Be
+  alike), under the plan's 4 ns; 4.34 ns at tt (dc_edges, first cycles, ff_hot). Cause: the
+  non-overlap RC (rppd 75u, 200 fF) was sized for about 6 ns at tt. Fix: rppd 110u: 4.40
+  and 4.42 ns at ff_hot (first two cycles; tt and ss_cold not read).
+
 ## OTA
 
 - MOS pseudo-resistors from the outputs to the CMFB sense node (its DC path for the
   operating point) lost to the CMFB gate leakage at ss_cold; 1 MOhm rppd resistors are
   used, at about 0.3 dB of gain.
+
+- **OTA gain short hot on the bias block's current (design review R13, R15).** With the
+  bias block instead of an ideal 10 uA, ota_gain read 77.5 dB at ff_hot and 66.1 dB over
+  +-0.32 V a side at ff, 85 C, 1.08 V (71.6 dB at ss, 85 C, 1.08 V), budget 80 dB. Cause
+  (operating point of every device): the stage-1 PMOS loads (M3 with cascode M4) have only
+  the driver M5's Vsg as headroom (0.37 V hot), whatever the supply, and both sat at their
+  saturation edge (M4 in triode at ff_hot); at +0.32 V a side M5 kept 0.147 V against a
+  Vdsat of 0.169 V. Fix: loads and cascodes widened into weak inversion, the cascode bias
+  re-split, the sink at L = 6 um, M5 120u/0.5u, and VCMO 0.55 V (cmref 7:5) so that driver
+  and sink share the output headroom at 1.08 V: 80.47 dB at ff, 85 C, 1.08 V, 83.66 dB at
+  ff_hot, 86.9 dB at tt and ss_cold (doc/crossings.md). At VCMO 0.6 V the same sizes read
+  about 77.8 dB hot and low.
+- **Output common mode 11.8 mV above VCMO at ss, 85 C, 1.08 V** (loop, every state but the
+  idle; the loop bench refuses an operating point more than 10 mV off). Cause: the CMFB's
+  systematic error hot. Fix: MDL/MDL2 38u to 37u, which centres the spread over states and
+  corners (0.545 to 0.557 V).
 
 ## Bias
 
@@ -153,6 +248,14 @@ held where 0.584 V was left, gain error 97 % at tt, before it was fixed.
 - Cause: the worst figures were gated on missing measures only.
 - Fix: at least one judged state must have given its margins (tested); the judged flags are
   a list variable (ngspice's compose of one value gives a vector that cannot be indexed).
+
+### Loop bench: no figure at ff, 85 C, 1.08 V
+
+The held +-0.6 V residues read 0.5825 V, beyond the bench's 10 mV operating-point check. A
+run with 100 MOhm DC paths in place of 1 GOhm left 2.2 mV, an eighth: the off switches leak
+(about 30 GOhm) against the bench's paths, not the OTA. Fix (bench): a DC servo on the
+held-residue sources (an integrator on 1e9 F, still at every ac frequency, limited to about
+0.1 V); the 1 GOhm paths and the 10 mV check stay (design review R8).
 
 ## Gate-level sequencer and power bench
 
@@ -253,3 +356,18 @@ held where 0.584 V was left, gain error 97 % at tt, before it was fixed.
 - **'nan' passed as a number.** Tcl's `string is double` takes nan and inf, so a log value
   of nan would have reached the checks. Fix: each value must be a finite decimal number
   (test with a planted nan).
+- **The offset deck read conversion 1's code 2 LSB low** (on a stand-in converter of fixed
+  levels, before any transistor run). Cause: the control block summed the code into a vector
+  named `code1`, which shadows the node code1, so `v(code1)` failed and kept its preset.
+  Fix: the sum is `cd1`; the bench reads the pins itself and must agree with the deck's
+  estimate to 1e-6 LSB.
+- **Values lost digits on the way out and in.** `echo $&x` prints 6 decimals whatever numdgt
+  says, so the altered input levels and the printed residues were rounded to 1 uV
+  (0.0004 LSB); `meas` results carry 7 significant digits. Fix: values go out by `print`
+  (10 digits), and the altered input goes in on a node in LSB (vid, 1 V = 1 LSB), split
+  about 0.6 V by behavioural sources behind the 100 ohm, as in the ten-input deck.
+- **Six samples of a batch failed on a netlist changed under them** ("Too many parameters
+  for subcircuit type clkgen"): the bench reads spice/tolvern_adc.spice at each sample's
+  start, while signoff copies the leaf cells once at the batch's start, and the top level
+  changed (clkgen and swdrv got a port) during the batch. The bench failed those samples
+  with no figure, as it must; no one edits spice/ while a batch runs.
