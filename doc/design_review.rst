@@ -34,14 +34,14 @@ otherwise); "crossings" and "mismatch" are the runs recorded in ``doc/crossings.
      - OTA settling budget covers the hold re-settling; the gain is read at the end of amplify and at the next set's sampling edge, the worse counting.
      - mdac_gain prints both readings; gain_err_pct (row mdac_gain) is the worse.
      - gain_err_pct 0.0087 / 0.0119 / 0.0554 % at tt / ss_cold / ff_hot (limit 0.1 %), the worse of the two readings; 0.0080 to 0.0451 % at the five crossings
-     - design: signoff sim mdac_gain, 2026-12-24 17:02 tree; crossings run A (doc/crossings.md); CI: the last CI run (README, Bench run times)
+     - design: signoff sim mdac_gain, 2026-12-24 17:02 tree; crossings run A (doc/crossings.md); CI of commit 3995e79
    * - R2
      - The reversal makes cycle 2's output step up to 2 Vref (1.2 V diff) with Cf_B's flip kicking the summing nodes by about 0.5 V diff; a budget for 0.6 V steps misses it.
      - high
      - OTA budget: the cycle-2 step to 0.02 % in 170 ns; the gain bench runs set B through the crossed cycle-2 transfer from +-0.58 V held.
      - mdac_gain's set-B points through the crossed transfer; dc_codes converts code 3, whose cycle 2 makes the largest step; the fault crossed_sampling_straight aimed at mdac_gain.
      - set B's crossed gain 1.99989 / 1.99976 / 2.00063 (tt / ss_cold / ff_hot); with the crossed sampling planted straight, mdac_gain reads 266.8 % at tt and the row fails; dc_codes converts code 3 to 3 at tt and ff_hot (ss_cold stops, R12); no cycle-2 plot yet
-     - design: mdac_gain and the fault on a patched copy, 2026-12-24; dc_codes f runs of 17:57; CI: the last CI run (README, Bench run times)
+     - design: mdac_gain and the fault on a patched copy, 2026-12-24; dc_codes f runs of 17:57; CI of commit 3995e79
    * - R3
      - OTA gain budgeted at ss_cold only: about 72 dB at ff_hot, most of the 0.1 % gain row; the swing needed is about 0.31 V a side.
      - medium
@@ -62,14 +62,14 @@ otherwise); "crossings" and "mismatch" are the runs recorded in ``doc/crossings.
      - The OTA idles in unity gain from 9B to the early edge of 1B, never clamped, never floating.
      - mdac_gain runs set A from the real idle into 1B and prints cycle1_offset_mv; the offset row over 20 samples.
      - cycle1_offset_mv -0.54 / +0.15 / -0.37 mV (tt / ss_cold / ff_hot); over 20 mismatch samples mean -0.58 mV, worst -0.87 mV; offset row: 19 of 20 samples within 0.121 LSB, one stopped (R12)
-     - design: mdac_gain 2026-12-24 17:02 tree and make mismatch 17:21; offset: signoff sim, tree of 17:17; CI: the last CI run (README, Bench run times)
+     - design: mdac_gain 2026-12-24 17:02 tree and make mismatch 17:21; offset: signoff sim, tree of 17:17; CI of commit 3995e79
    * - R6
      - Hold configuration load about 0.75 pF a side against 0.3 pF in amplify: an OTA sized for 65 deg at the amplify load drops near 49 deg in hold.
      - high
      - Unity-gain frequency, phase margin and settling stated at the hold load (>= 0.8 pF a side).
      - loop runs amplify and hold for each set, the worse as dm_pm_deg and cm_pm_deg (rows loop_pm, cm_loop_pm).
      - dm_pm_deg 85.79 / 65.36 / 80.59, cm_pm_deg 67.43 / 57.40 / 65.55 (tt / ss_cold / ff_hot), worst of amplify, hold and idle; met (limits 60 and 45)
-     - design: signoff sim loop, 2026-12-24 17:02 tree; CI: the last CI run (README, Bench run times)
+     - design: signoff sim loop, 2026-12-24 17:02 tree; CI of commit 3995e79
    * - R7
      - In-loop switches (flip, DAC) sized for a 60 ns track RC put a pole near 45 MHz, about 12 deg at a 10 MHz crossover.
      - medium
@@ -89,36 +89,36 @@ otherwise); "crossings" and "mismatch" are the runs recorded in ``doc/crossings.
      - high
      - The offset is read from the converter's own residue in one run a sample, VALID counted, and confirmed by two conversions either side of the transition (the bisection is gone).
      - tests/offset.test (known code and residue, each side, a contradicting confirmation, garbled and truncated logs); the offset row over 20 samples.
-     - tests/offset.test: 70 pass; 20 samples at tt: 19 measured and confirmed (the confirming conversions agree with the residue's estimate to 0.0035 LSB), worst 0.121 LSB; sample 9 stopped on timestep too small and the bench refused a figure, as it must
-     - design: signoff sim offset, tt, 20 samples, tree of 17:17; CI: the last CI run (README, Bench run times)
+     - tests/offset.test: 70 pass; CI: 20 of 20 samples at tt measured and confirmed, worst 0.121 LSB (sample 17), row offset met; earlier, on the tree of 17:17, sample 9 stopped on timestep too small and the bench refused a figure, as it must
+     - CI of commit 3995e79; design: signoff sim offset, tt, 20 samples, tree of 17:17
    * - R10
      - A step that waits for the output register costs a conversion more each step.
      - low
      - Each conversion's code is read in the same run, three conversions a sample.
      - The offset bench's CPU-s a sample, recorded in the README.
-     - three conversions in one run a sample, 353 to 516 CPU-s a sample at tt on a loaded machine (nine runs, about 25 min, before)
-     - design: signoff sim offset, tree of 17:17
+     - three conversions in one run a sample: 438 to 522 CPU-s a sample at tt in CI on the loaded 8-core machine (nine runs, about 25 min, before)
+     - CI of commit 3995e79
    * - R11
      - CI meets 30 minutes only with perfect packing, with budgets for the schematic at one corner.
      - medium
      - 25 % headroom; each bench's measured CPU time at ss_cold in the README; the benches and faults at most 12,000 CPU-s.
      - README table of CPU-s at ss_cold; CI wall time from .ci/run.
-     - CPU-s a bench at ss_cold in the README; the CI wall time of the last CI run there (README, Bench run times)
-     - CI: the last CI run (README, Bench run times)
+     - open: CI took 57.5 min and 15,622 CPU-s (.ci/run, 8 cores) against 30 min and 12,000 CPU-s; dc_codes and the offset samples are 13,350 CPU-s of it (README, Bench run times)
+     - CI of commit 3995e79
    * - R12
      - The whole-converter transient costs about 85 CPU-s a conversion at tt and stops on 'timestep too small' for inputs away from the code centres (6 of 9 runs over three corners).
      - high
      - Partly: the bridges of the switch drivers confined by CK and the clock non-overlap lengthened (timing faults found on the way); the offset read from the residue in one run of three conversions. The stop's cause is found down to the first NaN: a square root of a value rounded below zero inside the kit's compiled PSP103 junction model (its SRH term) in a Newton iterate, which ngspice's OSDI interface then retries from, so the run cannot recover (doc/failures.md). No circuit or deck change that prevents it is found yet; the decks keep trtol 1, so the cost is not halved.
      - dc_edges at three corners with no run stopping; CPU-s a conversion by rusage (doc/failures.md); the offset bench at three conversions a sample; CI wall time.
-     - open: runs still stop (dc_codes at ss_cold, dc_edges at ss_cold and ff_hot, one offset sample, the ff, 85 C, 1.08 V crossing); a conversion costs about 120 to 140 CPU-s at tt on a loaded machine, about 85 estimated idle, against 40; xtrtol 7 halves it but stops every corner (doc/failures.md, table there)
-     - design: dc_codes, dc_edges, offset, convert2 runs of 2026-12-24; CI: the last CI run (README, Bench run times)
+     - open: runs still stop (CI: dc_codes at ss_cold, 5.016 us; design runs: dc_edges at ss_cold and ff_hot, the ff, 85 C, 1.08 V crossing); CI: all 20 offset samples ran; a conversion costs 181.5 CPU-s at tt in CI on the loaded machine (dc_codes 1815 CPU-s), about 85 estimated idle, against 40; xtrtol 7 halves it but stops every corner (doc/failures.md, table there)
+     - design: dc_codes, dc_edges, offset, convert2 runs of 2026-12-24; CI of commit 3995e79
    * - R13
      - mdac_gain and loop fed the OTA an ideal 10 uA at every corner, where the bias block gives 6.9 uA at ss_cold and 15.2 uA at ff_hot.
      - high
      - Both decks take IBIAS from the converter's bias block and print the current (iota_ua).
      - mdac_gain and loop at tt, ss_cold and ff_hot on the bias block.
      - IOTA 10.20 / 6.91 / 15.19 uA from the bias block; mdac_gain, loop_pm and cm_loop_pm met at the three corners on it (R1, R6)
-     - design: mdac_gain and loop, 2026-12-24 17:02 tree; CI: the last CI run (README, Bench run times)
+     - design: mdac_gain and loop, 2026-12-24 17:02 tree; CI of commit 3995e79
    * - R14
      - The loop bench left the unity-gain idle out of the judged worst.
      - medium
@@ -167,4 +167,4 @@ otherwise); "crossings" and "mismatch" are the runs recorded in ``doc/crossings.
      - The start-up bench gives every bias current a window around its design value (IOTA 5.5 to 18 uA against 10 uA at tt) and prints settle_us only when each final current lies in it.
      - startup at every corner; the fault bias_no_startup (the starter's drain label slipped to VSS) must fail the row bias_startup.
      - settle_us 0.061 / 0.303 / 0 us at tt / ss_cold / ff_hot (limit 10), every current in its window; the planted fault bias_no_startup fails the row
-     - design: signoff sim startup, 2026-12-24; CI: the last CI run (README, Bench run times)
+     - design: signoff sim startup, 2026-12-24; CI of commit 3995e79

@@ -100,8 +100,16 @@ them (bench, corner, schematic unless said).
   to the last digit, so no small pivot), the kit resistors' thermal node grounded (the
   same stop), the induced gate noise off in every transistor (swign 0 by altermod, a
   wrong first suspect: stops at 3.416 and 6.211 us), cshunt 1 fF and a 1 ns step limit
-  (dc_codes ss_cold stopped at 2.616 us with both). Open: the node whose Newton update
-  overshoots, and a circuit or deck change that keeps the iterates inside the rails.
+  (dc_codes ss_cold stopped at 2.616 us with both), a 14 fF capacitor on the comparators'
+  delay node D3 (stops at 8.616 and 13.016 us). Every stop of these runs falls at one
+  instant of the cycle, the start of both comparators' CLKS rise: 16.0 ns after a rising
+  CLK edge at ss_cold (2.616, 3.416, 5.016, 9.016 us), 10.6 ns at tt (6.211, 13.411 us),
+  8.5 ns at ff_hot (6.6085 us); with the D3 capacitor the ss_cold stops moved to 16.4 ns,
+  as the chain's delay did. A lead, not a finding: at the trap of the ff_hot stop one
+  array of the solver's size held 5e40 and 1e55 at the positions that ngspice's node
+  table gives the lower comparator's D3 and CLKS (the array's meaning was not read).
+  Open: the node whose Newton update overshoots, and a circuit or deck change that keeps
+  the iterates inside the rails.
   Fix: none yet; the rows that stop are on the pending list.
 - **Cost a conversion not halved (design review R12; open).** CPU-s of dc_codes (ten
   conversions, 42.6 us) at tt, ngspice's own analysis time on an 8-core machine carrying 4
@@ -117,6 +125,8 @@ them (bench, corner, schematic unless said).
   | set xtrtol=7 | dc_edges tt, ngspice -b | 640 | 64.1 | 167,460 |
   | this commit's circuit, trtol 1 | dc_edges tt | 1364 | 136.4 | 315,011 |
   | this commit's circuit, trtol 1 | dc_codes ff_hot | 1282 | 128.2 | 312,036 |
+  | commit 3995e79, trtol 1, in CI (8 runs at once) | dc_codes tt | 1815 | 181.5 | not read |
+  | commit 3995e79, trtol 1, in CI (8 runs at once) | dc_codes ff_hot | 1765 | 176.5 | not read |
 
   xtrtol 7 is the one large lever (1.77 times fewer iterations) and stops runs at every
   corner (above), so the decks keep trtol 1. At 2.7 ms an iteration this commit's circuit
