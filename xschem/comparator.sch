@@ -408,6 +408,12 @@ C {lab_pin.sym} 1980 900 0 0 {name=l202 sig_type=std_logic lab=CLKS}
 C {lab_pin.sym} 2020 930 0 0 {name=l203 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 900 0 0 {name=l204 sig_type=std_logic lab=VSS}
 T {MT: tail switch: strongly on, not a current source; the pair's speed sets the decision time} 2045 935 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 900 0 0 {name=MB l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 870 0 0 {name=l936 sig_type=std_logic lab=SS}
+C {lab_pin.sym} 2380 900 0 0 {name=l937 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2420 930 0 0 {name=l938 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 900 0 0 {name=l939 sig_type=std_logic lab=VSS}
+T {MB: tail bleeder, always on (0.15u/10u: about 210 kOhm, at most 2.3 uA at tt): holds the tail node SS while MT and the pair are off in reset, so that no decision starts from a floating SS that kept the last cycle's charge; a floating SS also let ngspice's Newton iterates run off at the tail's turn-on (Tolvern design failures, Whole converter)} 2445 935 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 650 0 0 {name=M1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 620 0 0 {name=l205 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 1680 650 0 0 {name=l206 sig_type=std_logic lab=XN}

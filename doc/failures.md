@@ -108,8 +108,16 @@ them (bench, corner, schematic unless said).
   as the chain's delay did. A lead, not a finding: at the trap of the ff_hot stop one
   array of the solver's size held 5e40 and 1e55 at the positions that ngspice's node
   table gives the lower comparator's D3 and CLKS (the array's meaning was not read).
-  Open: the node whose Newton update overshoots, and a circuit or deck change that keeps
-  the iterates inside the rails.
+  The comparators' tail node SS floats in reset (the tail MT off, the pair off with SS
+  above both gates: 0.745 V against gates of 0.70 and 0.58 V at the ff_hot stop's last
+  point), and the stops fall at the tail's turn-on. Diagnosis runs with an ideal 1 MOhm
+  from SS to VSS in both comparators: dc_codes at ss_cold, dc_edges at ss_cold and ff_hot
+  all went past every stop seen before (run to 14.5 CPU-min), and the xtrtol 7 KLU run at
+  tt went on to 39.01 us before stopping (13.41 us without). Fix in the circuit: a tail
+  bleeder MB (0.15u/10u, always on, about 210 kOhm, at most 2.3 uA) holds SS in reset; a
+  floating tail node also carried charge from one decision to the next. Its result at the
+  three corners is the CI run's (README). Open: the stop of the xtrtol 7 run at 39.01 us,
+  and whether stops remain elsewhere.
   Fix: none yet; the rows that stop are on the pending list.
 - **Cost a conversion not halved (design review R12; open).** CPU-s of dc_codes (ten
   conversions, 42.6 us) at tt, ngspice's own analysis time on an 8-core machine carrying 4
