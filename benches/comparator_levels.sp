@@ -17,13 +17,14 @@
 * level_zero_lo_mv the lower's. XU is always preset below its level (Q = 0 before the decision)
 * and XL above (Q = 1), so a memory of the last decision shows as a shift between the two.
 * t_decide_ns: one run at level_hi + 1 mV (XU, Q rising) and level_lo - 1 mV (XL, Q falling),
-* from LAT crossing VDD/2 to Q crossing VDD/2 in A2; the larger of the two.
+* from CLKS (phase A) crossing VDD/2 to Q crossing VDD/2 in A2; the larger of the two.
 * power_uw: average supply current of both instances over cycle 2 of that run, times VDD,
 * divided by two (one comparator). The phase drivers have their own supply, so the charge
 * they put on the cell's switch gates is not in power_uw.
 * Phases: 400 ns period, phase B high 300-495 ns, TOP (early copy of B) falls 1.5 ns earlier,
-* phase A (LAT) high 500-695 ns (4.7 ns non-overlap), 0.3 ns source edges, each through two kit
-* inverters.
+* phase A high 500-695 ns (4.7 ns non-overlap), 0.3 ns source edges, each through two kit
+* inverters. As in the converter, LAT is the complement of phase B (high from 495 ns: the
+* capacitors redistribute over the non-overlap gap) and CLKS, the latch clock, is phase A.
 
 .param vtu=0.15 vtl=-0.15 pru=-0.3 prl=0.3 lzv=0
 .param vcmv=0.6 vrefp=0.9 vrefn=0.3
@@ -60,13 +61,13 @@ Vbn  pbn_s 0 PULSE(0 {vdd} 95n 0.3n 0.3n 204.7n 400n)
 Vt   pt_s  0 PULSE({vdd} 0 93.5n 0.3n 0.3n 206.2n 400n)
 Vtn  ptn_s 0 PULSE(0 {vdd} 93.5n 0.3n 0.3n 206.2n 400n)
 Va   pa_s  0 PULSE(0 {vdd} 100n 0.3n 0.3n 194.7n 400n)
-Van  pan_s 0 PULSE({vdd} 0 100n 0.3n 0.3n 194.7n 400n)
 Xb  pb_s  trkb   vddd bufd
 Xbn pbn_s trkb_n vddd bufd
 Xt  pt_s  top    vddd bufd
 Xtn ptn_s top_n  vddd bufd
-Xa  pa_s  lat    vddd bufd
-Xan pan_s lat_n  vddd bufd
+Xa  pa_s  clks   vddd bufd
+Xl  pbn_s lat    vddd bufd
+Xln pb_s  lat_n  vddd bufd
 * steady controls: level zero through 1 kOhm, unused track enables tied off
 Vlz lz_s 0 {lzv*vdd}
 Rlz lz_s lz 1k
@@ -91,9 +92,9 @@ Vlon lo_n 0 {vcmr+vtl/2}
 Rlop lo_p resp_l 1k
 Rlon lo_n resn_l 1k
 
-*   VDD  VSS VINP   VINN   RESP   RESN   REFP REFN VCM TRKV TRKV_N TRKR TRKR_N TOP TOP_N LAT LAT_N LZ LZ_N Q  QB
-XU vdda 0   vinp_u vinn_u resp_u resn_u refp refn vcm 0    vdda   trkb trkb_n top top_n lat lat_n lz lz_n qu qbu comparator
-XL vdda 0   vinp_l vinn_l resp_l resn_l refn refp vcm trkb trkb_n 0   vdda   top top_n lat lat_n lz lz_n ql qbl comparator
+*   VDD  VSS VINP   VINN   RESP   RESN   REFP REFN VCM TRKV TRKV_N TRKR TRKR_N TOP TOP_N LAT LAT_N CLKS LZ LZ_N Q  QB
+XU vdda 0   vinp_u vinn_u resp_u resn_u refp refn vcm 0    vdda   trkb trkb_n top top_n lat lat_n clks lz lz_n qu qbu comparator
+XL vdda 0   vinp_l vinn_l resp_l resn_l refn refp vcm trkb trkb_n 0   vdda   top top_n lat lat_n clks lz lz_n ql qbl comparator
 * output SR latches start defined (the operating point would leave them metastable):
 * XU at Q = 0, XL at Q = 1, the same states the preset cycle gives
 .ic v(xu.qi)=0 v(xl.qbi)=0
@@ -105,7 +106,7 @@ Cqbl qbl 0 10f
 
 .control
 set noaskquit
-save v(qu) v(ql) v(lat) i(vdd)
+save v(qu) v(ql) v(clks) i(vdd)
 let vh = vddc/2
 set vh = $&vh
 set nerr = 0
@@ -180,7 +181,7 @@ alterparam vtu = $mu
 alterparam vtl = $ml
 reset
 tran 0.1n 892n 0 5n
-meas tran tlat when v(lat)=$vh rise=2
+meas tran tlat when v(clks)=$vh rise=2
 meas tran tqu when v(qu)=$vh rise=1 td=300n
 meas tran tql when v(ql)=$vh fall=1 td=300n
 meas tran qu3 find v(qu) at=890n

@@ -16,11 +16,14 @@ xmdac VDD VSS VINP VINN VREFP VREFN VCM VCMI VCMO IOTA OUTP OUTN
 + A_DN A_DN_N A_DZ A_DZ_N A_BFR A_BFR_N B_TOP B_TOP_N B_BSO B_BSO_N B_BSX B_BSX_N
 + B_BFO B_BFO_N B_CONN B_CONN_N B_DP B_DP_N B_DN B_DN_N B_DZ B_DZ_N B_BFR B_BFR_N
 + IDLE IDLE_N mdac_core
-* comparators: upper at +Vref/4 (level zero for b9), lower at -Vref/4 (references swapped)
+* comparators: upper at +Vref/4 (level zero for b9), lower at -Vref/4 (references swapped);
+* LAT is high from the end of phase B (PH_B_N): they redistribute their capacitors over the
+* non-overlap gap, after the top plates opened on PH_Be, and fire on phase A (CLKS), about 5 ns
+* later; no delay chain of their own (its slow edge stopped the transient)
 xcmph VDD VSS VINP VINN OUTP OUTN VREFP VREFN VCM C_TRKV C_TRKV_N C_TRKR C_TRKR_N
-+ PH_Be PH_Be_N PH_A PH_A_N LZ LZ_N QHI QHIB comparator
++ PH_Be PH_Be_N PH_B_N PH_B PH_A LZ LZ_N QHI QHIB comparator
 xcmpl VDD VSS VINP VINN OUTP OUTN VREFN VREFP VCM C_TRKV C_TRKV_N C_TRKR C_TRKR_N
-+ PH_Be PH_Be_N PH_A PH_A_N VSS VDD QLO QLOB comparator
++ PH_Be PH_Be_N PH_B_N PH_B PH_A VSS VDD QLO QLOB comparator
 * switch drivers
 xdrv VDD VSS CK PH_A PH_Ae PH_B PH_B_N PH_Be
 + a_top_b a_vin_b a_amp_b a_rst_b b_rst_b b_amp_b lz_b negb

@@ -47,7 +47,7 @@ C {lab_pin.sym} 640 70 0 0 {name=l103 lab=VSS}
 C {sg13g2_stdcells/sg13g2_buf_1.sym} 760 0 0 0 {name=x5 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 720 0 0 0 {name=l104 lab=aerc}
 C {lab_pin.sym} 800 0 0 0 {name=l105 lab=ai}
-T {early-to-main delay: R1 (rppd 9.5u/1u, about 5 kOhm, with the NOR2 output) and C1 (cmim 11.5u x 11.5u, 200 fF), buf_1 squares the ramp: about 1.2 ns, the top plates open first} 560 80 0 0 0.18 0.18 {}
+T {early-to-main delay: R1 (rppd 9.5u/1u, about 5 kOhm, with the NOR2 output) and C1 (cmim 11.5u x 11.5u, 200 fF), buf_1 squares the ramp: PH_A follows PH_Ae by 0.54, 0.71 and 0.87 ns at ff_hot, tt and ss_cold (VDD/2 crossings in one-conversion converter runs); the top plates open first} 560 80 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 560 300 1 0 {name=R2 w=1e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 530 300 0 0 {name=l120 lab=ber}
 C {lab_pin.sym} 590 300 0 1 {name=l121 lab=berc}

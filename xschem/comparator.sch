@@ -21,6 +21,7 @@ C {ipin.sym} -900 520 0 0 {name=p14 lab=TOP}
 C {ipin.sym} -900 560 0 0 {name=p15 lab=TOP_N}
 C {ipin.sym} -900 600 0 0 {name=p16 lab=LAT}
 C {ipin.sym} -900 640 0 0 {name=p17 lab=LAT_N}
+C {ipin.sym} -900 840 0 0 {name=p22 lab=CLKS}
 C {ipin.sym} -900 680 0 0 {name=p18 lab=LZ}
 C {ipin.sym} -900 720 0 0 {name=p19 lab=LZ_N}
 C {opin.sym} -900 760 0 0 {name=p20 lab=Q}
@@ -28,11 +29,11 @@ C {opin.sym} -900 800 0 0 {name=p21 lab=QB}
 T {comparator: switched-capacitor threshold, StrongARM latch, NAND SR output latch.} -900 -400 0 0 0.4 0.4 {}
 T {Tracking (phase B): TOP holds the top plates XP/XN at VCM; TRKV or TRKR puts VINP/VINN or RESP/RESN on the} -900 -340 0 0 0.2 0.2 {}
 T {8-unit input capacitors (bottom plates BPP/BPN); the 1-unit threshold capacitors sit on REFN (P side) and REFP (N side).} -900 -315 0 0 0.2 0.2 {}
-T {TOP falls first (bottom-plate sampling). LAT (phase A): input capacitors to VCM, threshold capacitors P: REFN->REFP,} -900 -290 0 0 0.2 0.2 {}
+T {TOP falls first (bottom-plate sampling). LAT (after tracking): input capacitors to VCM, threshold capacitors P: REFN->REFP,} -900 -290 0 0 0.2 0.2 {}
 T {N: REFP->REFN, so XP-XN = (-Cin*(Vsp-Vsn) + Cth*2*(REFP-REFN))/Ctot and Q = 1 iff Vsp-Vsn > (Cth/Cin)*2*(REFP-REFN)} -900 -265 0 0 0.2 0.2 {}
 T {= 2*0.6/8 = +0.15 V. REFP/REFN swapped at the instance gives -0.15 V. LZ: threshold capacitors on VCM in both phases, level 0.} -900 -240 0 0 0.2 0.2 {}
 T {The level is a capacitor ratio (eight unit cells : one); top-plate parasitics only scale the signal, not the level.} -900 -215 0 0 0.2 0.2 {}
-T {The StrongARM fires on CLKS, LAT delayed by four kit inverters (3 to 4 ns), after the bottom plates have settled.} -900 -190 0 0 0.2 0.2 {}
+T {LAT rises as the tracking phase ends (the converter gives it PH_B_N); the StrongARM fires on CLKS (phase A), after the bottom plates settled over the non-overlap gap.} -900 -190 0 0 0.2 0.2 {}
 T {sg13_lv_nmos/pmos: as/ad/ps/pd are left at 0, so the kit subcircuit computes the junction areas from w and ng.} -900 -165 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=SVPN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=VINP}
@@ -350,58 +351,6 @@ C {lab_pin.sym} 970 3130 0 0 {name=l167 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 970 3100 0 0 {name=l168 sig_type=std_logic lab=VSS}
 T {IG2N: pull-down of IG2} 995 3135 0 0 0.12 0.12 {}
 T {IG2: complement of G2 for the pmos of SBP/SBN} 680 3010 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3450 0 0 {name=ID1P l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 3480 0 0 {name=l169 sig_type=std_logic lab=D1}
-C {lab_pin.sym} -20 3450 0 0 {name=l170 sig_type=std_logic lab=LAT}
-C {lab_pin.sym} 20 3420 0 0 {name=l171 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 3450 0 0 {name=l172 sig_type=std_logic lab=VDD}
-T {ID1P: pull-up of ID1} 45 3485 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 3450 0 0 {name=ID1N l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 270 3420 0 0 {name=l173 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 230 3450 0 0 {name=l174 sig_type=std_logic lab=LAT}
-C {lab_pin.sym} 270 3480 0 0 {name=l175 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 270 3450 0 0 {name=l176 sig_type=std_logic lab=VSS}
-T {ID1N: pull-down of ID1} 295 3485 0 0 0.12 0.12 {}
-T {ID1: delay: L = 1 um stage loaded by CD1; ID1..ID4 with CD1, CD2 give 3.0 ns (rise) and 3.3 ns (fall) at tt for the bottom plates to settle} -20 3360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 3450 0 0 {name=ID2P l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 3480 0 0 {name=l177 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 680 3450 0 0 {name=l178 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 720 3420 0 0 {name=l179 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 720 3450 0 0 {name=l180 sig_type=std_logic lab=VDD}
-T {ID2P: pull-up of ID2} 745 3485 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 950 3450 0 0 {name=ID2N l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 970 3420 0 0 {name=l181 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 930 3450 0 0 {name=l182 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 970 3480 0 0 {name=l183 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 970 3450 0 0 {name=l184 sig_type=std_logic lab=VSS}
-T {ID2N: pull-down of ID2} 995 3485 0 0 0.12 0.12 {}
-T {ID2: delay: L = 1 um stage loaded by CD2 (L = 3 um stages stalled ngspice's Newton iteration in the converter)} 680 3360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3750 0 0 {name=ID3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 3780 0 0 {name=l185 sig_type=std_logic lab=D3}
-C {lab_pin.sym} -20 3750 0 0 {name=l186 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 20 3720 0 0 {name=l187 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 3750 0 0 {name=l188 sig_type=std_logic lab=VDD}
-T {ID3P: pull-up of ID3} 45 3785 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 3750 0 0 {name=ID3N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 270 3720 0 0 {name=l189 sig_type=std_logic lab=D3}
-C {lab_pin.sym} 230 3750 0 0 {name=l190 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 270 3780 0 0 {name=l191 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 270 3750 0 0 {name=l192 sig_type=std_logic lab=VSS}
-T {ID3N: pull-down of ID3} 295 3785 0 0 0.12 0.12 {}
-T {ID3: sharpens the slow edge} -20 3660 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 3750 0 0 {name=ID4P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 3780 0 0 {name=l193 sig_type=std_logic lab=CLKS}
-C {lab_pin.sym} 680 3750 0 0 {name=l194 sig_type=std_logic lab=D3}
-C {lab_pin.sym} 720 3720 0 0 {name=l195 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 720 3750 0 0 {name=l196 sig_type=std_logic lab=VDD}
-T {ID4P: pull-up of ID4} 745 3785 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 950 3750 0 0 {name=ID4N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 970 3720 0 0 {name=l197 sig_type=std_logic lab=CLKS}
-C {lab_pin.sym} 930 3750 0 0 {name=l198 sig_type=std_logic lab=D3}
-C {lab_pin.sym} 970 3780 0 0 {name=l199 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 970 3750 0 0 {name=l200 sig_type=std_logic lab=VSS}
-T {ID4N: pull-down of ID4} 995 3785 0 0 0.12 0.12 {}
-T {ID4: drives the StrongARM tail and reset gates (about 10 fF)} 680 3660 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 900 0 0 {name=MT l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 870 0 0 {name=l201 sig_type=std_logic lab=SS}
 C {lab_pin.sym} 1980 900 0 0 {name=l202 sig_type=std_logic lab=CLKS}
@@ -577,14 +526,6 @@ C {lab_pin.sym} 2370 2230 0 0 {name=l307 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2370 2200 0 0 {name=l308 sig_type=std_logic lab=VSS}
 T {IQBN: pull-down of IQB} 2395 2235 0 0 0.12 0.12 {}
 T {IQB: output buffer: QB = NOT QI} 2080 2110 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 3450 0 0 {name=CD1 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 3420 0 0 {name=l900 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 1200 3480 0 0 {name=l901 sig_type=std_logic lab=VSS}
-T {CD1: delay load of ID1, 6u x 6u (55 fF)} 1250 3410 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 3450 0 0 {name=CD2 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 3420 0 0 {name=l902 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 1500 3480 0 0 {name=l903 sig_type=std_logic lab=VSS}
-T {CD2: delay load of ID2, 6u x 6u (55 fF)} 1550 3410 0 0 0.12 0.12 {}
 T {Estimated wire loads (schematic only; an extracted layout replaces them): 2 fF on each internal node of the latch, its clock and its inputs, about 10 um of Metal1/Metal2 with contacts. Without them the StrongARM nodes had only device capacitance, and ngspice stopped on timestep too small at its decisions.} 0 3900 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 4000 0 0 {name=Cwire_outa m=1 value=2f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} 0 3970 0 0 {name=lw0a sig_type=std_logic lab=OUTA}
@@ -616,9 +557,6 @@ C {lab_pin.sym} 1600 4030 0 0 {name=lw8b sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 1800 4000 0 0 {name=Cwire_clks m=1 value=2f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} 1800 3970 0 0 {name=lw9a sig_type=std_logic lab=CLKS}
 C {lab_pin.sym} 1800 4030 0 0 {name=lw9b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2000 4000 0 0 {name=Cwire_d3 m=1 value=2f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 2000 3970 0 0 {name=lw10a sig_type=std_logic lab=D3}
-C {lab_pin.sym} 2000 4030 0 0 {name=lw10b sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 2200 4000 0 0 {name=Cwire_xp m=1 value=2f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} 2200 3970 0 0 {name=lw11a sig_type=std_logic lab=XP}
 C {lab_pin.sym} 2200 4030 0 0 {name=lw11b sig_type=std_logic lab=VSS}

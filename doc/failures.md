@@ -116,9 +116,33 @@ them (bench, corner, schematic unless said).
   tt went on to 39.01 us before stopping (13.41 us without). Fix in the circuit: a tail
   bleeder MB (0.15u/10u, always on, about 210 kOhm, at most 2.3 uA) holds SS in reset; a
   floating tail node also carried charge from one decision to the next. Its result at the
-  three corners is the CI run's (README). Open: the stop of the xtrtol 7 run at 39.01 us,
-  and whether stops remain elsewhere.
-  Fix: none yet; the rows that stop are on the pending list.
+  three corners is the CI run's (README).
+  With MB (commit 212a66c; runs of 2026-12-24, signoff sim, schematic) the stops moved but
+  stayed: trtol 1, dc_codes at ss_cold ran through (max_err_lsb 0) and at tt stopped at
+  42.404 us, dc_edges at ss_cold 41.016 us and ff_hot 37.0085 us; xtrtol 7, dc_codes at tt
+  8.4045 us and ss_cold 9.2063 us. The tt xtrtol 7 stop, every node saved: both
+  comparators' delay node D2 fell from 0.88 to 0.62 V in one step of 0.44 ns, through the
+  threshold of the minimum-length inverter ID3, whose output D3 had just begun to rise (the
+  reset edge, 4 ns after a falling CLK edge). A copy of that delay (rppd and cap_cmim RC,
+  squared by a buf_1, then a buf_2) moved into the clock generator for both comparators
+  moved the stop there (xtrtol 7, ss_cold, 2.2139 us: the RC node at 0.62 V, the buf_1's
+  inner node from 1.04 to 0.74 V in one step of 0.41 ns). Cause: a slow edge squared by a
+  high-gain stage inside one long step of the truncation-error control, whose Newton
+  iterates then run off (the NaN above). The clock generator's own four RC edges are squared
+  the same way and have stopped no recorded run; why is not known.
+  Fix: no delay of the comparators' own, and no slow edge in its place. LAT is the
+  complement of phase B (PH_B_N): the comparators redistribute their capacitors over the
+  non-overlap gap, after the top plates opened on PH_Be, and fire on phase A (CLKS = PH_A),
+  about 5 ns later; ID1 to ID4, CD1 and CD2 go (eight transistors and two capacitors a
+  comparator). A first try, LAT on the early phase A (PH_Ae) and CLKS on PH_A, 0.54, 0.71
+  and 0.87 ns later (ff_hot, tt, ss_cold; VDD/2 crossings in one-conversion runs): with
+  xtrtol 7 dc_codes ran through at tt and ss_cold (max_err_lsb 0) and dc_edges at ss_cold
+  and ff_hot, but comparator_levels with CLKS 0.5 ns after LAT put the upper level at ss_cold
+  outside its search window (above 213 mV for 150 mV: the threshold capacitors had not
+  settled), and the power bench stopped at 67.9 ns in the supply ramp ('trouble with node
+  vdd'). With LAT = PH_B_N, comparator_levels: levels +-149.75 / +150.75, -150.25 /
+  +-149.75 mV, level zero within 0.25 mV, t_decide 0.83 / 1.49 / 0.63 ns (tt / ss_cold /
+  ff_hot).
 - **Cost a conversion not halved (design review R12; open).** CPU-s of dc_codes (ten
   conversions, 42.6 us) at tt, ngspice's own analysis time on an 8-core machine carrying 4
   to 8 runs (3.5 to 3.9 ms a Newton iteration against 2.7 ms on an idle core):
@@ -152,6 +176,20 @@ them (bench, corner, schematic unless said).
   the idle keeps its bridge. Codes and cost unchanged (dc_codes tt). Open: the MDAC gain
   bench drives its switches from its own copy of the driver logic, which does not have the
   CK term yet.
+- **dc_edges: transitions 63/64 and 447/448 shifted by a third of an LSB at ff_hot.** In
+  dc_edges at ff_hot (xtrtol 7, comparators without their delay chain, 2026-12-24) the
+  shifts read from the residues were +0.327 LSB (63/64), -0.325 (447/448), -0.101 (319/320)
+  and 0.000 (255/256), so the inputs a quarter LSB inside 64 and 447 came out one code off
+  (max_err_lsb 1); at tt +0.164 and -0.164, at ss_cold +0.156 and -0.157. Cause: a gain
+  error of the whole converter, the shift growing with the distance from mid-scale (192 LSB
+  here): 0.085 % at tt, 0.081 % at ss_cold, 0.170 % at ff_hot. The part that follows the
+  MDAC's own gain error (mdac_gain 0.0087 / 0.0119 / 0.0554 %, lowest OTA gain at ff_hot)
+  fits about twice it, as the first cycles' weights carry the error of every cycle after
+  them; the rest, about 0.07 % at every corner, is not traced (candidates not yet run: the
+  bench's 10 ohm reference sources under the DAC's reference current, the sampling
+  network's parasitic capacitance). No row is at stake: the specification's rows take the
+  ten code centres (half an LSB either side), and 0.17 % is 0.45 LSB at full scale. Fix:
+  none; the OTA's gain at ff_hot is the lever if a row ever needs it.
 - **Clock non-overlap 3.26 ns at ff_hot** (PH_B fall to PH_Ae rise; PH_A fall to PH_Be
   alike), under the plan's 4 ns; 4.34 ns at tt (dc_edges, first cycles, ff_hot). Cause: the
   non-overlap RC (rppd 75u, 200 fF) was sized for about 6 ns at tt. Fix: rppd 110u: 4.40
