@@ -74,6 +74,7 @@ set noaskquit
 save vdd_m i(vipin) i(vrp) i(vrn) i(vclk) clk_s valid
 + code8 code7 code6 code5 code4 code3 code2 code1 code0
 tran 10n 6.15u uic
+rusage all
 .endc
 .include benches/power_meas.ctl
 .end

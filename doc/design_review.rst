@@ -40,8 +40,8 @@ otherwise); "crossings" and "mismatch" are the runs recorded in ``doc/crossings.
      - high
      - OTA budget: the cycle-2 step to 0.02 % in 170 ns; the gain bench runs set B through the crossed cycle-2 transfer from +-0.58 V held.
      - mdac_gain's set-B points through the crossed transfer; dc_codes converts code 3, whose cycle 2 makes the largest step; the fault crossed_sampling_straight aimed at mdac_gain.
-     - set B's crossed gain 1.99989 / 1.99976 / 2.00063 (tt / ss_cold / ff_hot); with the crossed sampling planted straight, mdac_gain reads 266.8 % at tt and the row fails; dc_codes converts code 3 to 3 at tt and ff_hot (ss_cold stops, R12); no cycle-2 plot yet
-     - design: mdac_gain and the fault on a patched copy, 2026-12-24; dc_codes f runs of 17:57; CI of commit 3995e79
+     - set B's crossed gain 1.99989 / 1.99976 / 2.00063 (tt / ss_cold / ff_hot); with the crossed sampling planted straight, mdac_gain reads 266.8 % at tt and the row fails; dc_codes converts code 3 to 3 at tt, ss_cold and ff_hot; no cycle-2 plot yet
+     - design: mdac_gain and the fault on a patched copy, 2026-12-24; CI of commits 3995e79 (mdac_gain, fault) and 6a00a12 (dc_codes)
    * - R3
      - OTA gain budgeted at ss_cold only: about 72 dB at ff_hot, most of the 0.1 % gain row; the swing needed is about 0.31 V a side.
      - medium
@@ -54,15 +54,15 @@ otherwise); "crossings" and "mismatch" are the runs recorded in ``doc/crossings.
      - high
      - Level zero over 8B + 9A by two controls (lz_b, lz_a), each gated by its own phase in the switch drivers.
      - Design bench comparator_levels: both +-Vref/4 levels and level zero (0 +- 10 mV) at every corner.
-     - level zero 0 +- 0.25 mV (the bisection's resolution) at tt and at the four crossings; levels within 0.75 mV of +-150 mV; over 20 mismatch samples at tt level zero has mean +3.05 mV, sigma 8.37 mV, worst +20.75 mV: outside 0 +- 10 mV in 6 samples (0.035 LSB at the input at worst; listed open)
-     - design: comparator_levels at tt (17:51, with a narrower last delay inverter since put back), crossings run B (18:02) and make mismatch (18:13), 2026-12-24
+     - level zero within 0.25 mV (the bisection's resolution) at tt, ss_cold, ff_hot and the four crossings; levels within 0.75 mV of +-150 mV; over 20 mismatch samples at tt the upper comparator's level zero has mean +0.15 mV, sigma 8.45 mV, worst -15.75 mV: outside 0 +- 10 mV in 6 samples (0.027 LSB at the input at worst; listed open as level_zero_mismatch)
+     - design: comparator_levels at three corners, crossings run B and mismatch run M3, 2026-12-25, on commit 6a00a12's comparator
    * - R5
      - Cycle 1 starts from the idle: a clamped or floating summing node carries another charge than in cycles 2 to 8, and about 0.23 LSB at 5 mV of OTA offset escapes the reversal.
      - high
      - The OTA idles in unity gain from 9B to the early edge of 1B, never clamped, never floating.
      - mdac_gain runs set A from the real idle into 1B and prints cycle1_offset_mv; the offset row over 20 samples.
-     - cycle1_offset_mv -0.54 / +0.15 / -0.37 mV (tt / ss_cold / ff_hot); over 20 mismatch samples mean -0.58 mV, worst -0.87 mV; offset row: 19 of 20 samples within 0.121 LSB, one stopped (R12)
-     - design: mdac_gain 2026-12-24 17:02 tree and make mismatch 17:21; offset: signoff sim, tree of 17:17; CI of commit 3995e79
+     - cycle1_offset_mv -0.54 / +0.15 / -0.37 mV (tt / ss_cold / ff_hot); over 20 mismatch samples mean -0.58 mV, worst -0.87 mV; offset row in CI: 19 of 20 samples within 0.118 LSB, sample 14 stopped (R12)
+     - design: mdac_gain 2026-12-24 17:02 tree and make mismatch 17:21; CI of commits 3995e79 (mdac_gain) and 6a00a12 (offset)
    * - R6
      - Hold configuration load about 0.75 pF a side against 0.3 pF in amplify: an OTA sized for 65 deg at the amplify load drops near 49 deg in hold.
      - high
@@ -103,15 +103,15 @@ otherwise); "crossings" and "mismatch" are the runs recorded in ``doc/crossings.
      - medium
      - 25 % headroom; each bench's measured CPU time at ss_cold in the README; the benches and faults at most 12,000 CPU-s.
      - README table of CPU-s at ss_cold; CI wall time from .ci/run.
-     - open: CI took 57.5 min and 15,622 CPU-s (.ci/run, 8 cores) against 30 min and 12,000 CPU-s; dc_codes and the offset samples are 13,350 CPU-s of it (README, Bench run times)
-     - CI of commit 3995e79
+     - open: CI took 36.5 min and 8,925 CPU-s (.ci/run, 8 cores): within 12,000 CPU-s, over 30 min; the power bench (24 min, the sequencer as kit cells) is the longest; before, 57.5 min and 15,622 CPU-s (CI of 3995e79)
+     - CI of commit 6a00a12
    * - R12
      - The whole-converter transient costs about 85 CPU-s a conversion at tt and stops on 'timestep too small' for inputs away from the code centres (6 of 9 runs over three corners).
      - high
-     - Partly: the bridges of the switch drivers confined by CK and the clock non-overlap lengthened (timing faults found on the way); the offset read from the residue in one run of three conversions. The stop's cause is found down to the first NaN: a square root of a value rounded below zero inside the kit's compiled PSP103 junction model (its SRH term) in a Newton iterate, which ngspice's OSDI interface then retries from, so the run cannot recover (doc/failures.md). No circuit or deck change that prevents it is found yet; the decks keep trtol 1, so the cost is not halved.
+     - The stops fell where a slow edge was squared by a high-gain stage inside one long time step: the comparators' own latch-clock delay (RC-loaded inverters). The comparators now redistribute on PH_B_N and fire on PH_A, with no delay of their own, and the configuration sets xtrtol 7 again (about half the Newton iterations). Before that, a tail bleeder in the comparator (the tail node floated in reset) and the bridges of the switch drivers confined by CK; the offset read from the residue in one run of three conversions. One offset sample still stops, at a clock edge in a quiet stretch, cause open (doc/failures.md).
      - dc_edges at three corners with no run stopping; CPU-s a conversion by rusage (doc/failures.md); the offset bench at three conversions a sample; CI wall time.
-     - open: runs still stop (CI: dc_codes at ss_cold, 5.016 us; design runs: dc_edges at ss_cold and ff_hot, the ff, 85 C, 1.08 V crossing); CI: all 20 offset samples ran; a conversion costs 181.5 CPU-s at tt in CI on the loaded machine (dc_codes 1815 CPU-s), about 85 estimated idle, against 40; xtrtol 7 halves it but stops every corner (doc/failures.md, table there)
-     - design: dc_codes, dc_edges, offset, convert2 runs of 2026-12-24; CI of commit 3995e79
+     - dc_codes 0 / 0 / 0 (tt / ss_cold / ff_hot) and dc_edges at the three corners with no stop; the two-conversion run at the four crossings with no stop; 19 of 20 offset samples, sample 14 stopped at 2.2 us (offset row open); dc_codes 151,660 Newton iterations at tt against 316,500 with trtol 1, 718 CPU-s in CI (71.8 a conversion on the loaded machine)
+     - CI of commit 6a00a12; design: dc_edges and crossings on its circuit, 2026-12-25
    * - R13
      - mdac_gain and loop fed the OTA an ideal 10 uA at every corner, where the bias block gives 6.9 uA at ss_cold and 15.2 uA at ff_hot.
      - high
@@ -131,8 +131,8 @@ otherwise); "crossings" and "mismatch" are the runs recorded in ``doc/crossings.
      - medium
      - The OTA's stage-1 loads and cascodes widened into weak inversion, the sink at L = 6 um, the driver 120u/0.5u, and VCMO 0.55 V so that driver and sink share the output headroom at 1.08 V; the loop bench holds its residues with a DC servo against hot switch leakage.
      - make crossings: ota_gain, mdac_gain, loop, comparator_levels, startup and a two-conversion converter run at the crossings (doc/crossings.md).
-     - ota_gain 66.1 dB there on the bias block before the mend, 80.47 dB after; mdac_gain 0.0451 %, loop met, startup met at every crossing; the two-conversion converter run converts exactly at three crossings and stops at ff, 85 C, 1.08 V (R12, listed open)
-     - crossings runs A and B, 2026-12-24 (doc/crossings.md)
+     - ota_gain 66.1 dB there on the bias block before the mend, 80.47 dB after; mdac_gain 0.0451 %, loop met, startup met at every crossing; with the comparators' delay chain gone (R12) the two-conversion converter run converts both inputs exactly at all four crossings, comparator levels within 0.75 mV of +-150 mV and level zero within 0.25 mV at each
+     - crossings run A, 2026-12-24; run B, 2026-12-25 on commit 6a00a12's circuit (doc/crossings.md)
    * - R16
      - The capacitor array has 12 units at an edge and 4 inside: 0.05 to 0.2 % of systematic ratio error from the perimeter term.
      - high
@@ -152,8 +152,8 @@ otherwise); "crossings" and "mismatch" are the runs recorded in ``doc/crossings.
      - medium
      - A design bench dc_edges converts a quarter LSB either side of four transitions (63/64, 255/256, 319/320 at the first-cycle level, 447/448) and +-0.62 V, and prints each transition's shift from the residue readout (benches/edges_meas.tcl).
      - dc_edges at tt, ss_cold, ff_hot; tests/edges_meas.test.
-     - at tt: worst code error 0 over the ten inputs; shifts +0.164 (63/64), -0.0001 (255/256), -0.054 (319/320), -0.164 LSB (447/448), all within 0.25 LSB (their sign and size follow the input: a gain error of about 0.085 %, not yet traced); at ss_cold and ff_hot the run stops (R12)
-     - design: signoff sim dc_edges with benches/edges_meas.tcl on its log, tree of 17:57 (tt), 18:04 (ff_hot), this commit (ss_cold)
+     - no run stops at any corner; worst code error 0 at tt and ss_cold, 1 at ff_hot; shifts of 63/64 and 447/448: +0.163 / -0.161 (tt), +0.157 / -0.157 (ss_cold), +0.327 / -0.326 LSB (ff_hot); 255/256 within 0.0001 and 319/320 within 0.11 LSB everywhere. The ff_hot shifts over 0.25 LSB are a whole-converter gain error of 0.17 %, about twice the MDAC's gain error there plus about 0.07 % seen at every corner (doc/failures.md, dc_edges); no row takes inputs off the code centres
+     - design: signoff sim dc_edges on commit 6a00a12's circuit, 2026-12-25
    * - R19
      - The review table lived in another file, without severity.
      - low

@@ -34,28 +34,30 @@ first cycle, so that the OTA's offset of the first cycle cancels against the oth
 
 ## Results
 
-From the CI run of commit 3995e79 (`.ci/run` on a clean clone, 2026-12-24, verdict SIGNOFF
-OPEN), schematic: the xschem leaf cells with the kit's junction areas and estimated wire
-loads; no block is drawn yet, and the model, the logic bench and the flow are not built
+From the CI run of commit 6a00a12 (`.ci/run` on a clean clone, 2026-12-25, 8 cores),
+schematic: the xschem leaf cells with the kit's junction areas and estimated wire loads; no
+block is drawn yet, and the model, the logic bench and the flow are not built
 (signoff/pending). Row figures are signoff's; "design" rows have no locked limit and come
-from `signoff sim` runs of one bench at one corner on the working tree of 2026-12-24
-("sim").
+from `signoff sim` runs of one bench at one corner on the same circuit ("sim").
 
 | row or figure | limit | tt | ss_cold | ff_hot | run | status |
 |---|---|---|---|---|---|---|
-| convert_tt, dc_codes: worst code error over ten DC inputs (max_err_lsb) | <= 1 LSB | 0 | stops at 5.016 us | 0 | CI, dc_codes | met at tt and ff_hot; no figure at ss_cold (pending) |
-| offset: worst of 20 mismatch samples (offset_abs_lsb) | <= 0.5 LSB | 0.121 (20 of 20 samples, sample 17) | - | - | CI, offset | met |
-| power while converting (power_mw) | <= 1.6 mW | 0.254 | - | - | CI, power | met |
+| convert_tt, dc_codes: worst code error over ten DC inputs (max_err_lsb) | <= 1 LSB | 0 | 0 | 0 | CI, dc_codes | met |
+| offset: worst of 20 mismatch samples (offset_abs_lsb) | <= 0.5 LSB | 0.11771 over 19 samples (sample 17); sample 14 stopped | - | - | CI, offset | open (pending): one sample has no figure |
+| power while converting (power_mw) | <= 1.6 mW | 0.2547 | - | - | CI, power | met |
 | mdac_gain: gain error, worst set and reading (gain_err_pct) | <= 0.1 % | 0.00872 | 0.01193 | 0.05541 | CI, mdac_gain | met |
 | loop_pm: amplify-phase and idle loops (dm_pm_deg) | >= 60 deg | 85.79 | 65.36 | 80.59 | CI, loop | met |
 | cm_loop_pm: CMFB loop (cm_pm_deg) | >= 45 deg | 67.43 | 57.40 | 65.55 | CI, loop | met |
 | bias_startup: settling after the supply ramps (settle_us) | <= 10 us | 0.061 | 0.303 | 0 | CI, startup | met |
-| design: OTA DC gain over +-0.32 V a side (gain_db_min) | budget >= 80 dB | 86.92 | 86.91 | 83.66 | sim, ota_gain | met (80.47 at ff, 85 C, 1.08 V: doc/crossings.md) |
-| design: dc_edges, worst code error and largest transition shift | shift explained above 0.25 LSB | 0 LSB, 0.164 LSB | stops | stops | sim, dc_edges | stops at ss_cold and ff_hot (pending) |
+| design: OTA DC gain over +-0.32 V a side (gain_db_min) | budget >= 80 dB | 86.92 | 86.91 | 83.66 | sim, ota_gain (2026-12-24) | met (80.47 at ff, 85 C, 1.08 V: doc/crossings.md) |
+| design: comparator levels, level zero (mV) | budget: error <= 50 mV; 0 +- 10 mV | +-149.75, 0.25 | +150.75 / -150.25, -0.25 | +-149.75, 0.25 | sim, comparator_levels | met |
+| design: dc_edges, worst code error and largest transition shift | shift explained above 0.25 LSB | 0, 0.163 LSB | 0, 0.157 LSB | 1, 0.327 LSB | sim, dc_edges | no run stops; the ff_hot shift is a gain error of 0.17 % (doc/failures.md) |
 | model_agreement, no_missing_codes, sndr, logic_bench, logic_reset, flow rows | | | | | | not built |
 
 Both planted faults were caught in that run (bias_no_startup by bias_startup,
-crossed_sampling_straight by mdac_gain).
+crossed_sampling_straight by mdac_gain). The mdac_gain, loop and startup figures are
+unchanged from the CI run of commit 3995e79: the comparator change between the two does not
+reach those benches.
 
 The crossings of the specification's ranges and the mismatch of the gain and the comparator
 levels are in doc/crossings.md (`make crossings`, `make mismatch`, outside CI); the design
@@ -66,14 +68,13 @@ The offset bench reads the converter's offset from one run of three conversions 
 0 V, whose code and final residue give the offset by the algorithm's equation, then two
 conversions a tenth of an LSB either side of the transition that confirm it.
 
-The open problem (design review R12, doc/failures.md, Whole converter): whole-converter
-transients stop on 'timestep too small' at some inputs and corners (dc_codes at ss_cold,
-dc_edges at ss_cold and ff_hot, the converter run at ff, 85 C, 1.08 V), always at the start
-of the comparators' delayed latch clock. The first NaN is born inside the kit's
-compiled PSP103 model (its junction model's SRH term, a square root of a value rounded
-below zero) in a Newton iterate, and ngspice's OSDI interface retries from that iterate, so
-the run cannot recover. A conversion costs 181.5 CPU-s at tt in CI on a loaded machine
-(about 85 estimated on an idle core) against the aim of 40.
+The whole-converter transient (design review R12, doc/failures.md, Whole converter): the
+runs stopped on 'timestep too small' where a slow edge, the comparators' own latch-clock
+delay, was squared by an inverter inside one long time step. The comparators now take their
+latch clock from the clock generator, and the converter runs take xtrtol 7 again: about
+half the Newton iterations of before, and no stop in dc_codes and dc_edges at three corners,
+the two-conversion runs at the four crossings, or 19 of the 20 offset samples. One offset
+sample (14) still stops, in a quiet stretch at a clock edge; its cause is open.
 
 ## Set-up
 
@@ -96,12 +97,13 @@ runs `make test` with an empty HOME and prints `signoff/pending`.
 
 ## Bench run times
 
-The CI run of 3995e79 (8 cores, fully loaded): `.ci/run` took 57.5 min wall and 15,622
-CPU-s (`/usr/bin/time`), against CI's aim of 30 min and the budget of 12,000 CPU-s for the
-benches and faults (the pending row run_time). Of it: dc_codes 1815 CPU-s at tt, 1765 at
-ff_hot and 192 at ss_cold (stopped at 5.016 us; ngspice's analysis time), the offset bench
-9,576 CPU-s (20 samples of 438 to 522 CPU-s, three conversions each), the two faults 115 s
-wall. CPU-s a bench at ss_cold from `signoff sim` on a shared 8-core machine (working tree
+The CI run of 6a00a12 (8 cores): `.ci/run` took 36.5 min wall and 8,925 CPU-s
+(`/usr/bin/time`), within the budget of 12,000 CPU-s for the benches and faults but over
+CI's aim of 30 min (the pending row run_time). Of it (ngspice's analysis time): dc_codes 718
+CPU-s at tt, 632 at ss_cold and 728 at ff_hot; the offset bench 203 to 259 CPU-s a sample
+(three conversions), 19 samples and one that stopped after 37 s; the power bench ran 24 min
+of wall time (00:37 to 01:01 UTC), the longest bench, started 11 minutes in; the two faults
+69 s. CPU-s a bench at ss_cold from `signoff sim` on a shared 8-core machine (working tree
 of 2026-12-24): mdac_gain 97, loop 118, ota_gain 2.4, startup 78. The table of CPU-s
 against each change is in doc/failures.md (Whole converter).
 

@@ -81,34 +81,28 @@ BENCH --corner C`, one bench at one corner a run, 17:02 to 17:10 UTC):
 
 ## Comparator and the whole converter
 
-Run B: `signoff sim benches/crossings.toml convert2 comparator_levels --corner
-slow_cold,fast_hot_low,tt_pass_wcs,tt_pass_bcs -j 2`, 18:02 to 18:13 UTC, working tree of
-18:02 UTC (the comparator, clock generator and switch drivers as they stood then: comparator
-and clkgen schematics of 17:57/17:58, typeout.tcl and swdrv of 17:04, tolvern_adc of 17:25;
-the converter decks' options of 17:58, no xtrtol), 1243 CPU-s for the 8 runs.
+Run B: `signoff sim benches/crossings.toml comparator_levels convert2 --corner
+slow_cold,fast_hot_low,tt_pass_wcs,tt_pass_bcs -j 4`, 2026-12-25, ending 00:13 UTC, on the
+circuit of commit 6a00a12 (comparators without their own delay chain, LAT = PH_B_N and
+CLKS = PH_A; xtrtol 7 in the configuration).
 
 | figure | limit or budget | slow_cold | fast_hot_low | tt_pass_wcs | tt_pass_bcs | met |
 |---|---|---|---|---|---|---|
-| convert2.max_err_lsb (codes 64, 447) | <= 1 LSB (the dc_codes row's limit) | 0 | no figure: stopped | 0 | 0 | no (fast_hot_low) |
-| convert2 analysis time (ngspice rusage) | | 358 s | 77 s (stopped at 2.21 us) | 341 s | 283 s | |
+| convert2.max_err_lsb (codes 64, 447) | <= 1 LSB (the dc_codes row's limit) | 0 | 0 | 0 | 0 | yes |
+| convert2 analysis time (ngspice rusage, 4 to 8 runs at once) | | 194 s | 175 s | 187 s | 176 s | |
 | comparator_levels.level_hi_mv (nominal +150) | budget: level error <= 50 mV | 150.75 | 150.25 | 149.75 | 149.75 | yes |
 | comparator_levels.level_lo_mv (nominal -150) | budget: level error <= 50 mV | -150.25 | -150.25 | -149.75 | -149.75 | yes |
-| comparator_levels.level_zero_mv / level_zero_lo_mv | budget 0 +- 10 mV | 0.25 / -0.25 | 0.25 / -0.25 | 0.25 / -0.25 | 0.25 / -0.25 | yes |
-| comparator_levels.t_decide_ns (1 mV) | budget <= 30 ns | 5.77 | 4.13 | 4.17 | 3.73 | yes |
-| comparator_levels.power_uw | budget <= 20 uW | 0.77 | 0.89 | 1.04 | 0.95 | yes |
+| comparator_levels.level_zero_mv / level_zero_lo_mv | budget 0 +- 10 mV | -0.25 / 0.25 | 0.25 / -0.25 | 0.25 / -0.25 | 0.25 / -0.25 | yes |
+| comparator_levels.t_decide_ns (1 mV, from CLKS) | budget <= 30 ns | 1.49 | 0.76 | 0.83 | 0.84 | yes |
+| comparator_levels.power_uw | budget <= 20 uW | 0.89 | 1.09 | 1.23 | 1.23 | yes |
 | comparator_levels.search_errors | 0 | 0 | 0 | 0 | 0 | yes |
 
 Levels are read to +-0.25 mV (the bench's bisection). The comparator bench feeds its residue
-path at the OTA's output common mode, 0.55 V, and its input path at 0.6 V.
-
-### Open at the crossings
-
-- **convert2 at fast_hot_low stopped** on 'timestep too small' at 2.20994 us (timestep
-  1.25e-20 s, cause unrecorded), at the end of conversion 0's sampling phase (0B ends at
-  2.2 us), so the row has no figure there. It looks like the whole-converter transient's known
-  stops (Design review of the Tolvern plan, R12): 7 to 14 ns after a clock edge, the solver
-  step collapsing. Whether a block misbehaves there was not read node by node; the same deck
-  converted both inputs exactly at the other three crossings. Not mended here; listed open.
+path at the OTA's output common mode, 0.55 V, and its input path at 0.6 V. The decision time
+now counts from the latch clock CLKS (phase A); before, from LAT, it took in the comparator's
+own 3 ns delay (5.77, 4.13, 4.17 and 3.73 ns in the run of 2026-12-24 18:02 UTC, when
+convert2 stopped at fast_hot_low at 2.20994 us on 'timestep too small', design review R12;
+that stop's cause and fix are in doc/failures.md, Whole converter).
 
 ## Mismatch beyond offset (20 samples at tt)
 
@@ -154,44 +148,48 @@ at 0.55 V). The offset row (20 samples of the converter) is where it counts.
 
 ### Comparator levels
 
-Run M2: `signoff sim signoff/adc.toml comparator_levels --corner tt --samples 20 -j 2` (`make
-mismatch`), 18:13 to 18:22 UTC, working tree of 18:02 UTC (comparator schematic of 17:57),
-1032 CPU-s for the 20 samples. The nominal tt run of the same comparator: 149.75 / -149.75 /
-+0.25 / -0.25 mV, 3.93 ns, 0.97 uW (17:51 UTC).
+Run M3: `signoff sim signoff/adc.toml comparator_levels --corner tt --samples 20 -j 2`, the
+same as `make mismatch` for this bench, 2026-12-25 (ending 01:30 UTC), on the comparator of
+commit 6a00a12 (no delay chain of its own: LAT from the end of phase B, CLKS = phase A; the
+tail bleeder MB). The nominal tt run of the same comparator: 149.75 / -149.75 / +0.25 /
+-0.25 mV, 0.83 ns, 1.23 uW.
 
 | sample | level_hi_mv | level_lo_mv | level_zero_mv | level_zero_lo_mv | t_decide_ns | power_uw |
 |---|---|---|---|---|---|---|
-| 1 | 149.75 | -148.75 | -0.25 | 1.75 | 3.889 | 0.990 |
-| 2 | 170.25 | -147.75 | 20.25 | 2.75 | 3.938 | 0.992 |
-| 3 | 150.25 | -153.75 | 0.25 | -4.25 | 4.001 | 0.992 |
-| 4 | 170.75 | -143.25 | 20.75 | 6.25 | 3.931 | 0.991 |
-| 5 | 156.25 | -150.75 | 6.25 | -0.75 | 3.967 | 0.995 |
-| 6 | 145.25 | -146.75 | -4.25 | 3.25 | 3.921 | 0.994 |
-| 7 | 144.25 | -147.25 | -5.25 | 2.25 | 3.986 | 0.991 |
-| 8 | 146.25 | -142.75 | -4.25 | 7.25 | 4.059 | 0.989 |
-| 9 | 152.25 | -147.75 | 3.25 | 2.75 | 4.021 | 0.993 |
-| 10 | 144.25 | -146.25 | -5.25 | 3.75 | 3.918 | 0.997 |
-| 11 | 152.25 | -148.25 | 3.25 | 2.25 | 3.920 | 0.993 |
-| 12 | 145.75 | -152.25 | -4.25 | -2.25 | 4.035 | 0.994 |
-| 13 | 160.75 | -152.25 | 10.75 | -1.75 | 3.895 | 0.991 |
-| 14 | 150.25 | -137.75 | 0.25 | 13.25 | 3.907 | 0.991 |
-| 15 | 151.25 | -146.25 | 1.25 | 4.75 | 3.971 | 0.994 |
-| 16 | 162.75 | -161.25 | 11.75 | -11.75 | 3.881 | 0.994 |
-| 17 | 155.75 | -154.25 | 5.75 | -4.25 | 3.888 | 0.994 |
-| 18 | 138.75 | -163.25 | -11.75 | -13.75 | 3.963 | 0.991 |
-| 19 | 155.75 | -146.75 | 5.25 | 2.25 | 3.876 | 0.991 |
-| 20 | 156.75 | -141.25 | 7.25 | 7.25 | 4.000 | 0.992 |
-| mean | 152.98 | -148.93 | +3.05 | +1.05 | 3.948 | 0.992 |
-| sigma | 8.43 | 6.15 | 8.37 | 6.28 | 0.055 | 0.002 |
-| worst | 170.75 (4) | -163.25 (18) | +20.75 (4) | -13.75 (18) | 4.059 (8) | 0.997 (10) |
+| 1 | 143.75 | -139.75 | -5.75 | 10.25 | 0.843 | 1.227 |
+| 2 | 151.25 | -167.75 | 0.75 | -17.25 | 0.820 | 1.221 |
+| 3 | 149.25 | -157.25 | -1.25 | -8.25 | 0.809 | 1.240 |
+| 4 | 145.25 | -165.25 | -3.25 | -14.75 | 0.806 | 1.224 |
+| 5 | 151.25 | -144.75 | 1.75 | 4.75 | 0.847 | 1.242 |
+| 6 | 144.25 | -149.75 | -6.25 | 1.25 | 0.826 | 1.229 |
+| 7 | 143.25 | -152.25 | -6.75 | -2.75 | 0.831 | 1.223 |
+| 8 | 162.25 | -145.75 | 12.25 | 3.75 | 0.804 | 1.253 |
+| 9 | 159.25 | -143.75 | 9.25 | 7.25 | 0.871 | 1.213 |
+| 10 | 141.25 | -164.25 | -8.75 | -14.25 | 0.838 | 1.227 |
+| 11 | 148.75 | -143.75 | -1.25 | 6.75 | 0.837 | 1.212 |
+| 12 | 160.25 | -150.25 | 10.75 | -0.25 | 0.842 | 1.206 |
+| 13 | 138.25 | -145.25 | -11.75 | 4.25 | 0.809 | 1.215 |
+| 14 | 146.75 | -138.75 | -4.25 | 10.75 | 0.829 | 1.244 |
+| 15 | 157.25 | -140.75 | 7.75 | 9.75 | 0.821 | 1.239 |
+| 16 | 133.25 | -143.75 | -15.75 | 6.25 | 0.837 | 1.216 |
+| 17 | 147.75 | -146.25 | -3.25 | 4.25 | 0.836 | 1.238 |
+| 18 | 161.25 | -166.75 | 11.75 | -17.25 | 0.844 | 1.259 |
+| 19 | 162.75 | -162.75 | 12.75 | -13.25 | 0.834 | 1.208 |
+| 20 | 154.25 | -147.75 | 4.25 | 3.25 | 0.810 | 1.224 |
+| mean | 150.07 | -150.82 | +0.15 | -0.78 | 0.830 | 1.228 |
+| sigma | 8.45 | 9.62 | 8.45 | 9.71 | 0.017 | 0.015 |
+| worst | 133.25 (16) | -167.75 (2) | -15.75 (16) | -17.25 (2, 18) | 0.871 (9) | 1.259 (18) |
 
-Against the budgets (Tolvern architecture, section Blocks, comparator): level error with
-offset, 3 sigma <= 50 mV: met (upper 3 x 8.43 = 25.3 mV about a mean 3.0 mV off, lower 18.4
-mV; worst single sample 20.75 mV); decision time <= 30 ns and <= 20 uW: met in every sample;
-search_errors 0 in every sample. Level zero within 0 +- 10 mV: met at every corner without
-mismatch (above), **not met over mismatch**: 6 of the 20 samples fall outside (upper +20.25,
-+20.75, +10.75, +11.75, -11.75 mV; lower +13.25, -11.75, -13.75 mV), 3 sigma about 25 mV.
-The budget was stated for the level's systematic part (R4); whether it should hold with
-offset is open, and so is the comparator, whose schematic this part does not own. By the
-algorithm's equation a b9 threshold error of 20 mV on r8 is 20 mV / 256 at the input, about
-0.03 LSB (arithmetic, not a run).
+search_errors is 0 in every sample. Against the budgets (Tolvern architecture, section
+Blocks, comparator): level error with offset, 3 sigma <= 50 mV: met (upper 3 x 8.45 = 25.4
+mV, lower 28.9 mV, means within 0.8 mV of +-150 mV; worst single sample 17.75 mV off);
+decision time <= 30 ns and power <= 20 uW: met in every sample. Level zero within 0 +- 10
+mV: met at every corner and crossing without mismatch (above; the check the design review's
+R4 asks for), **not met over mismatch**: the upper instance's level zero, the one the
+converter uses in 8B and 9A, lies outside in 6 of the 20 samples (+12.25, +10.75, -11.75,
+-15.75, +11.75, +12.75 mV); the lower instance never takes level zero in the converter (its
+LZ is tied low), its column is printed for symmetry. By the algorithm's equation a b9
+threshold error of 16 mV on r8 is 16 mV / 256 at the input, 0.027 LSB (arithmetic, not a
+run); the offset row, over the same kind of samples, carries it. The run before this
+comparator change (run M2, 2026-12-24 18:13 UTC, the comparator with its own delay chain)
+gave the same picture: level zero sigma 8.37 mV, 6 of 20 samples outside.

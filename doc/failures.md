@@ -60,8 +60,8 @@ them (bench, corner, schematic unless said).
   without cshunt the same bench gave 0.0091 % at tt. Fix: cshunt is set in the converter
   decks (dc_codes, the offset step, power) only; the CI run with this split is still to come.
 
-- **The converter transient stops on 'timestep too small' at the comparators' clock edge
-  (design review R12; open).** Runs of 2026-12-24 (signoff sim, schematic): dc_edges stopped
+- **The converter transient stopped on 'timestep too small' at the comparators' clock edge
+  (design review R12; fixed, commit 6a00a12).** Runs of 2026-12-24 (signoff sim, schematic): dc_edges stopped
   at tt 2.207 us (a variant with xtrtol 7), ss_cold 3.814, 5.815, 7.014, 7.408, 15.42 and
   18.614 us, ff_hot 0.2075, 6.609 and 23.007 us, on successive working trees; dc_codes at
   ss_cold 5.016 us on the tree of this commit; one offset sample (seed 9, tt) at 7.010 us;
@@ -143,6 +143,27 @@ them (bench, corner, schematic unless said).
   vdd'). With LAT = PH_B_N, comparator_levels: levels +-149.75 / +150.75, -150.25 /
   +-149.75 mV, level zero within 0.25 mV, t_decide 0.83 / 1.49 / 0.63 ns (tt / ss_cold /
   ff_hot).
+- **One offset sample still stops (design review R12; open).** In the CI run of 6a00a12,
+  offset sample 14 (tt) stopped on 'timestep too small' at 2.2 us exactly: the last accepted
+  point is the rising CLK edge at the start of cycle 2 of the first conversion, after steps
+  of 10 ns with the circuit quiet (no node moving by more than 2 mV a step, none beyond
+  -0.12 V or VDD), so the first step after that breakpoint fails, and with `set ngdebug`
+  every retry reports 'node vdd is nan'. Runs of that sample's deck (2026-12-25, outside the
+  project): it stops at the same instant with cshunt 1 fF, gmin 1e-10 or KLU, and runs on
+  past it with the clock 13 ps later, a 0.6 ns clock edge, the d_cosim delay 0.31 ns instead
+  of 0.3, a 2 ns step limit, or rshunt 1e15; none of these is a fix, and the cause is not
+  found. A correction to the diagnosis above: with the floating-point trap on invalid
+  operations held on through the run (the trapping instruction stepped over each time), the
+  kit's PSP103 model executes the same invalid square root (the JUNCAP2 SRH term) many
+  times in this run long before the stop (first at 1.39 us) while the run goes on, and the
+  last trap before the stop lies in ngspice's own code, on a value already NaN. So a NaN in
+  that square root is not by itself fatal, and where the fatal NaN first enters the circuit's
+  equations is not known.
+- **Power bench at reltol 1e-3: stopped in the supply ramp.** The power bench is the longest
+  of CI (24 min at tt on the loaded machine, CI of 6a00a12); with the converter decks'
+  reltol 1e-3 in place of the configuration's 1e-4 it stopped at 67.7 ns, 'trouble with node
+  vdd' (signoff sim, 2026-12-25), as it had in the ramp before (Gate-level sequencer and
+  power bench, below). Kept at 1e-4.
 - **Cost a conversion not halved (design review R12; open).** CPU-s of dc_codes (ten
   conversions, 42.6 us) at tt, ngspice's own analysis time on an 8-core machine carrying 4
   to 8 runs (3.5 to 3.9 ms a Newton iteration against 2.7 ms on an idle core):
@@ -152,18 +173,28 @@ them (bench, corner, schematic unless said).
   | none (commit 61c129e, trtol 1 under XSPICE) | dc_codes tt | 1206 | 120.6 | 297,251 |
   | set xtrtol=7 (all nodes saved) | dc_codes tt, ngspice -b | 705 | 70.5 | 168,352 |
   | bridges confined by CK, xtrtol=7 | dc_codes tt, ngspice -b | 672 | 67.2 | 167,797 |
-  | this commit's circuit, trtol 1 | dc_codes tt | 1387 | 138.7 | 316,500 |
+  | circuit of 2026-12-24 before the tail bleeder, trtol 1 | dc_codes tt | 1387 | 138.7 | 316,500 |
   | none (commit 61c129e) | dc_edges tt, ngspice -b | 1199 | 119.9 | 295,819 |
   | set xtrtol=7 | dc_edges tt, ngspice -b | 640 | 64.1 | 167,460 |
-  | this commit's circuit, trtol 1 | dc_edges tt | 1364 | 136.4 | 315,011 |
-  | this commit's circuit, trtol 1 | dc_codes ff_hot | 1282 | 128.2 | 312,036 |
+  | circuit of 2026-12-24 before the tail bleeder, trtol 1 | dc_edges tt | 1364 | 136.4 | 315,011 |
+  | circuit of 2026-12-24 before the tail bleeder, trtol 1 | dc_codes ff_hot | 1282 | 128.2 | 312,036 |
   | commit 3995e79, trtol 1, in CI (8 runs at once) | dc_codes tt | 1815 | 181.5 | not read |
   | commit 3995e79, trtol 1, in CI (8 runs at once) | dc_codes ff_hot | 1765 | 176.5 | not read |
+| commit 6a00a12 (no comparator delay chain), xtrtol 7, 9 runs at once | dc_codes tt | 817 | 81.7 | 151,660 |
+| commit 6a00a12, xtrtol 7, 9 runs at once | dc_codes ss_cold | 777 | 77.7 | 140,173 |
+| commit 6a00a12, xtrtol 7, 9 runs at once | dc_codes ff_hot | 845 | 84.5 | 158,397 |
+| commit 6a00a12, xtrtol 7, in CI (8 runs at once) | dc_codes tt | 718 | 71.8 | 151,660 |
+| commit 6a00a12, xtrtol 7, in CI (8 runs at once) | dc_codes ss_cold / ff_hot | 632 / 728 | 63.2 / 72.8 | 140,173 / 158,397 |
+| commit 6a00a12, xtrtol 7, no other run of the project on the machine | dc_codes tt | 859 | 85.9 | 151,660 |
 
-  xtrtol 7 is the one large lever (1.77 times fewer iterations) and stops runs at every
-  corner (above), so the decks keep trtol 1. At 2.7 ms an iteration this commit's circuit
-  would take about 85 CPU-s a conversion on an idle core (an estimate from the iteration
-  count, not a measurement). Not yet tried: the DAC digits stored in the sequencer instead
+  xtrtol 7 is the one large lever: with the comparators' delay chain gone (above) the
+  converter runs take it without stopping, and a ten-conversion run needs 2.09 times fewer
+  Newton iterations than with trtol 1 (151,660 against 316,500 at tt). The time an iteration
+  did not follow the load: 4.7 ms in CI with 8 runs at once, 5.4 ms with 9 design runs, and
+  5.7 ms in the last row with no other run of the project (2026-12-25 01:31 to 01:45 UTC),
+  against 2.7 ms measured on an idle core on 2026-12-24; so the machine's own speed varied,
+  and the aim of 40 CPU-s a conversion is met by none of these figures (71.8 to 85.9). The
+  iteration count, which does not depend on the machine, halved. Not yet tried: the DAC digits stored in the sequencer instead
   of the switch drivers (about 15 % fewer devices), KLU on this circuit.
 - **Switch-driver bridges closed a set's loop before phase B.** Read in a dc_codes run at
   tt (commit 61c129e's circuit): set B's bottom plates left OUT (B_BSO) 1.63 ns after the
@@ -177,19 +208,20 @@ them (bench, corner, schematic unless said).
   bench drives its switches from its own copy of the driver logic, which does not have the
   CK term yet.
 - **dc_edges: transitions 63/64 and 447/448 shifted by a third of an LSB at ff_hot.** In
-  dc_edges at ff_hot (xtrtol 7, comparators without their delay chain, 2026-12-24) the
-  shifts read from the residues were +0.327 LSB (63/64), -0.325 (447/448), -0.101 (319/320)
-  and 0.000 (255/256), so the inputs a quarter LSB inside 64 and 447 came out one code off
-  (max_err_lsb 1); at tt +0.164 and -0.164, at ss_cold +0.156 and -0.157. Cause: a gain
-  error of the whole converter, the shift growing with the distance from mid-scale (192 LSB
-  here): 0.085 % at tt, 0.081 % at ss_cold, 0.170 % at ff_hot. The part that follows the
-  MDAC's own gain error (mdac_gain 0.0087 / 0.0119 / 0.0554 %, lowest OTA gain at ff_hot)
-  fits about twice it, as the first cycles' weights carry the error of every cycle after
-  them; the rest, about 0.07 % at every corner, is not traced (candidates not yet run: the
-  bench's 10 ohm reference sources under the DAC's reference current, the sampling
-  network's parasitic capacitance). No row is at stake: the specification's rows take the
-  ten code centres (half an LSB either side), and 0.17 % is 0.45 LSB at full scale. Fix:
-  none; the OTA's gain at ff_hot is the lever if a row ever needs it.
+  dc_edges (signoff sim, commit 6a00a12's circuit, 2026-12-25) the shifts read from the
+  residues at ff_hot were +0.327 LSB (63/64), -0.326 (447/448), -0.106 (319/320) and 0.000
+  (255/256), so the inputs a quarter LSB inside 64 and 447 came out one code off
+  (max_err_lsb 1); at tt +0.163 and -0.161, at ss_cold +0.157 and -0.157 (max_err_lsb 0).
+  Cause: a gain error of the whole converter, the shift growing with the distance from
+  mid-scale (192 LSB here): 0.084 % at tt, 0.082 % at ss_cold, 0.170 % at ff_hot. The part
+  that follows the MDAC's own gain error (mdac_gain 0.0087 / 0.0119 / 0.0554 %, the OTA's
+  gain lowest at ff_hot) fits about twice it, as the first cycles' weights carry the error
+  of every cycle after them. The rest, about 0.07 % at every corner, is not traced; the
+  reference currents (30.3 and -30.1 uA at tt in the power bench) through the bench's 10 ohm
+  reference sources drop 0.6 mV of the 0.6 V reference, 0.1 %, the same size, but no run
+  with other source resistances was made. No row is at stake: the specification's rows take
+  the ten code centres (half an LSB either side), and 0.17 % is 0.45 LSB at full scale.
+  Fix: none; the OTA's gain at ff_hot is the lever if a row ever needs it.
 - **Clock non-overlap 3.26 ns at ff_hot** (PH_B fall to PH_Ae rise; PH_A fall to PH_Be
   alike), under the plan's 4 ns; 4.34 ns at tt (dc_edges, first cycles, ff_hot). Cause: the
   non-overlap RC (rppd 75u, 200 fF) was sized for about 6 ns at tt. Fix: rppd 110u: 4.40
