@@ -99,7 +99,9 @@ runs `make test` with an empty HOME and prints `signoff/pending`.
 
 The CI run of 6a00a12 (8 cores): `.ci/run` took 36.5 min wall and 8,925 CPU-s
 (`/usr/bin/time`), within the budget of 12,000 CPU-s for the benches and faults but over
-CI's aim of 30 min (the pending row run_time). Of it (ngspice's analysis time): dc_codes 718
+CI's aim of 30 min (the pending row run_time). The CI run of 1f15e79 (the same circuit and benches, these
+results written in) ended SIGNOFF OPEN, exit 0, in 37.5 min and 9,639 CPU-s, offset sample
+14 stopping again at the same point. Of it (ngspice's analysis time): dc_codes 718
 CPU-s at tt, 632 at ss_cold and 728 at ff_hot; the offset bench 203 to 259 CPU-s a sample
 (three conversions), 19 samples and one that stopped after 37 s; the power bench ran 24 min
 of wall time (00:37 to 01:01 UTC), the longest bench, started 11 minutes in; the two faults
