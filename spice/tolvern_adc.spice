@@ -20,6 +20,10 @@ xmdac VDD VSS VINP VINN VREFP VREFN VCM VCMI VCMO IOTA OUTP OUTN
 * LAT is high from the end of phase B (PH_B_N): they redistribute their capacitors over the
 * non-overlap gap, after the top plates opened on PH_Be, and fire on phase A (CLKS), about 5 ns
 * later; no delay chain of their own (its slow edge stopped the transient)
+* At the end of phase B the input capacitors' bottom plates meet VCM while the tracking
+* switches, gated by PH_B through the switch drivers, are still opening: the top plates are
+* already open (PH_Be), so the held charge is kept, but OUT and VIN see that load for the
+* drivers' delay. Not measured yet; the codes at three corners are the only check so far.
 xcmph VDD VSS VINP VINN OUTP OUTN VREFP VREFN VCM C_TRKV C_TRKV_N C_TRKR C_TRKR_N
 + PH_Be PH_Be_N PH_B_N PH_B PH_A LZ LZ_N QHI QHIB comparator
 xcmpl VDD VSS VINP VINN OUTP OUTN VREFN VREFP VCM C_TRKV C_TRKV_N C_TRKR C_TRKR_N

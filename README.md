@@ -45,19 +45,20 @@ from `signoff sim` runs of one bench at one corner on the same circuit ("sim").
 | convert_tt, dc_codes: worst code error over ten DC inputs (max_err_lsb) | <= 1 LSB | 0 | 0 | 0 | CI, dc_codes | met |
 | offset: worst of 20 mismatch samples (offset_abs_lsb) | <= 0.5 LSB | 0.11771 over 19 samples (sample 17); sample 14 stopped | - | - | CI, offset | open (pending): one sample has no figure |
 | power while converting (power_mw) | <= 1.6 mW | 0.2547 | - | - | CI, power | met |
-| mdac_gain: gain error, worst set and reading (gain_err_pct) | <= 0.1 % | 0.00872 | 0.01193 | 0.05541 | CI, mdac_gain | met |
+| mdac_gain: gain error, worst set and reading (gain_err_pct) | <= 0.1 % | 0.00825 | 0.01136 | 0.05391 | CI, mdac_gain | met |
 | loop_pm: amplify-phase and idle loops (dm_pm_deg) | >= 60 deg | 85.79 | 65.36 | 80.59 | CI, loop | met |
 | cm_loop_pm: CMFB loop (cm_pm_deg) | >= 45 deg | 67.43 | 57.40 | 65.55 | CI, loop | met |
 | bias_startup: settling after the supply ramps (settle_us) | <= 10 us | 0.061 | 0.303 | 0 | CI, startup | met |
 | design: OTA DC gain over +-0.32 V a side (gain_db_min) | budget >= 80 dB | 86.92 | 86.91 | 83.66 | sim, ota_gain (2026-12-24) | met (80.47 at ff, 85 C, 1.08 V: doc/crossings.md) |
-| design: comparator levels, level zero (mV) | budget: error <= 50 mV; 0 +- 10 mV | +-149.75, 0.25 | +150.75 / -150.25, -0.25 | +-149.75, 0.25 | sim, comparator_levels | met |
-| design: dc_edges, worst code error and largest transition shift | shift explained above 0.25 LSB | 0, 0.163 LSB | 0, 0.157 LSB | 1, 0.327 LSB | sim, dc_edges | no run stops; the ff_hot shift is a gain error of 0.17 % (doc/failures.md) |
+| design: comparator levels, level zero (mV) | budget: error <= 50 mV; 0 +- 10 mV | +-149.75, 0.25 | +150.75 / -150.25, -0.25 | +-149.75, 0.25 | sim, comparator_levels, 2026-12-24 23:54 UTC, circuit of 6a00a12 | met |
+| design: dc_edges, worst code error and largest transition shift | shift explained above 0.25 LSB | 0, 0.163 LSB | 0, 0.157 LSB | 1, 0.327 LSB | sim, dc_edges, 2026-12-25, circuit of 6a00a12 | no run stops; the ff_hot shift is a gain error of 0.17 % (doc/failures.md) |
 | model_agreement, no_missing_codes, sndr, logic_bench, logic_reset, flow rows | | | | | | not built |
 
 Both planted faults were caught in that run (bias_no_startup by bias_startup,
-crossed_sampling_straight by mdac_gain). The mdac_gain, loop and startup figures are
-unchanged from the CI run of commit 3995e79: the comparator change between the two does not
-reach those benches.
+crossed_sampling_straight by mdac_gain). The loop and startup figures equal those of the
+CI run of commit 3995e79. mdac_gain moved from 0.00872 / 0.01193 / 0.05541 % there: its
+bench drives its switches through XSPICE gates, so the configuration's xtrtol 7 reaches it
+too (trtol 7 in place of 1).
 
 The crossings of the specification's ranges and the mismatch of the gain and the comparator
 levels are in doc/crossings.md (`make crossings`, `make mismatch`, outside CI); the design

@@ -214,7 +214,7 @@ them (bench, corner, schematic unless said).
   (max_err_lsb 1); at tt +0.163 and -0.161, at ss_cold +0.157 and -0.157 (max_err_lsb 0).
   Cause: a gain error of the whole converter, the shift growing with the distance from
   mid-scale (192 LSB here): 0.084 % at tt, 0.082 % at ss_cold, 0.170 % at ff_hot. The part
-  that follows the MDAC's own gain error (mdac_gain 0.0087 / 0.0119 / 0.0554 %, the OTA's
+  that follows the MDAC's own gain error (mdac_gain 0.0087 / 0.0119 / 0.0554 % in the CI run of 3995e79, the OTA's
   gain lowest at ff_hot) fits about twice it, as the first cycles' weights carry the error
   of every cycle after them. The rest, about 0.07 % at every corner, is not traced; the
   reference currents (30.3 and -30.1 uA at tt in the power bench) through the bench's 10 ohm
