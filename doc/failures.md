@@ -159,11 +159,34 @@ them (bench, corner, schematic unless said).
   last trap before the stop lies in ngspice's own code, on a value already NaN. So a NaN in
   that square root is not by itself fatal, and where the fatal NaN first enters the circuit's
   equations is not known.
+  Three recorded attempts on this stop, all on that sample's deck from the CI run (run
+  folder outside the project, 2026-12-25): (1) options: cshunt 1 fF, gmin 1e-10 and KLU each
+  stop at the same instant (above). (2) Where the NaN comes from: a census of invalid
+  floating-point operations over the whole run (trap on each, the instruction stepped over,
+  every new code address logged) counts 14.4 million before the stop, nearly all inside the
+  kit's PSP103 evaluation, in every stretch of the run, so the model makes NaNs in its
+  working routinely and the one that reaches the circuit's equations cannot be told from
+  the rest by this means; valgrind's memcheck over the same run (it stops at the same
+  instant) finds no uninitialised value in the analog path (two sites in the XSPICE digital
+  code models at start-up, 186 times). (3) Deck variations, each of which changes the time
+  steps before the edge: a 2 ns step limit runs through (e = -0.02848 LSB, 211 CPU-s,
+  58,294 Newton iterations against about 48,000 for the other samples), as do the clock
+  13 ps later, the d_cosim delay 0.31 ns and rshunt 1e15; pausing the run at 2.19 us and
+  resuming also runs through. None of these removes a cause, and none is adopted: the row
+  stays on the pending list with 19 samples met and this sample's figure from the 2 ns run.
 - **Power bench at reltol 1e-3: stopped in the supply ramp.** The power bench is the longest
   of CI (24 min at tt on the loaded machine, CI of 6a00a12); with the converter decks'
   reltol 1e-3 in place of the configuration's 1e-4 it stopped at 67.7 ns, 'trouble with node
   vdd' (signoff sim, 2026-12-25), as it had in the ramp before (Gate-level sequencer and
-  power bench, below). Kept at 1e-4.
+  power bench, below). Changing reltol from 1e-4 to 1e-3 at a pause after the ramp
+  (`option reltol` and resume) changed nothing: the same 52,057 Newton iterations and
+  1336 CPU-s as the unchanged deck (1338 CPU-s, 52,018), so ngspice keeps the tolerance it
+  started with. Fix: the power deck starts from the operating point with the supply on and
+  RST_N low (it converges with the gate-level sequencer; the bias block's start-up is the
+  startup bench's), releases reset at 0.5 us instead of 1.7 us, and takes reltol 1e-3:
+  0.254751 mW, code 300, 467 CPU-s and 18,040 Newton iterations, against 0.254685 mW,
+  1075 CPU-s and 41,709 with reltol 1e-4 on the same deck (ngspice -b on the runs' decks,
+  one run each, 2026-12-25).
 - **Cost a conversion not halved (design review R12; open).** CPU-s of dc_codes (ten
   conversions, 42.6 us) at tt, ngspice's own analysis time on an 8-core machine carrying 4
   to 8 runs (3.5 to 3.9 ms a Newton iteration against 2.7 ms on an idle core):
@@ -377,7 +400,9 @@ held-residue sources (an integrator on 1e9 F, still at every ac frequency, limit
 - Cause: not found. The same netlist with a 0.6 us stop time passed the ramp, so the
   start-up is near the edge of convergence while the kit flip-flops of the sequencer
   resolve from 0 V; the run with the d_cosim sequencer passes it.
-- Fix: none needed so far: the deck with its 6.15 us stop time passes the ramp. Open.
+- Fix: none needed so far: the deck with its 6.15 us stop time passes the ramp. Since
+  2026-12-25 the deck starts from the operating point with no ramp (Power bench at reltol
+  1e-3, above).
 
 ### Power bench: the run time is over budget
 - What failed: the whole converter with its gate-level sequencer runs at about 250 s of
@@ -389,11 +414,11 @@ held-residue sources (an integrator on 1e9 F, still at every ac frequency, limit
   steps: alone, with ideal inputs, the sequencer takes about 3400 Newton iterations a us.
 - Fix (part): one conversion averaged, right after the start-up (tran 6.15 us); KLU; the
   mapping for transistors (inverting gates only: 2994 against 3222). The bench takes 23
-  minutes at tt: over budget.
-  Open: a smaller sequencer RTL, with the digits in two shift registers and the code from
+  minutes at tt: over budget. Then (2026-12-25) the start from the operating point and
+  reltol 1e-3 (Power bench at reltol 1e-3, above): 467 CPU-s alone on the machine.
+  Not done: a smaller sequencer RTL, with the digits in two shift registers and the code from
   one 9-bit subtraction (a prototype maps to 2098 transistors, passes the equivalence
-  check against this RTL, and simulates alone in 85 s against 138 s over 1.5 us), and a
-  looser reltol for this one bench.
+  check against this RTL, and simulates alone in 85 s against 138 s over 1.5 us).
 
 ### Power measurement: ngspice clips a window outside the transient
 - What failed: with the transient stopped early, `meas tran ... avg ... from= to=` still
