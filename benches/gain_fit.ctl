@@ -1,6 +1,6 @@
-* Gain fit of the MDAC's capacitor sets (hand-written, product code; tested by
-* tests/gain_fit.test). Included by a deck after its transient. The deck defines the
-* constant vectors (.csparam):
+* Tolvern -- gain_fit: gain fit of the MDAC's capacitor sets (hand-written, product code;
+* tested by tests/gain_fit.test). Included by a deck after its transient. The deck defines
+* the constant vectors (.csparam):
 *   nconv, nfull  conversions run; the last nfull of them are full, the others short
 *   nlast         last amplifying cycle read in a full conversion (a short one reads 1, 2)
 *   t0c, tcycc    the bench's slots (cycles): slot s starts at t0c + s tcycc; a conversion

@@ -1,14 +1,14 @@
-// gl_check: equivalence of the sequencer's gate-level netlist (build/rtl/tolvern_seq_gl.v,
-// module tolvern_seq_gl, on the kit's cell models) with its RTL (rtl/tolvern_seq.sv), in
-// Icarus. Both get the same clock (400 ns, phase A = clk high), reset and pseudo-random
-// comparator outputs (fixed seed), which change in the middle of each phase as the
-// comparators' latched outputs do, away from both clock edges. Every one of the 30 outputs
-// is compared twice in each half cycle, in its middle and 1 ns before the edge that ends it,
-// from the first reset on; an X or Z on either side is a failure, as is any difference.
-// Stimulus: reset over three cycles, NCONV whole conversions, a second reset asserted in the
-// middle of phase A of a conversion, then NCONV more. Prints each failure (the first 20),
-// then a summary line; exits 1 (through $fatal) on any failure.
-// Build and run: make gl_check.
+// Tolvern -- gl_check: equivalence of the sequencer's gate-level netlist
+// (build/rtl/tolvern_seq_gl.v, module tolvern_seq_gl, on the kit's cell models) with its
+// RTL (rtl/tolvern_seq.sv), in Icarus. Both get the same clock (400 ns, phase A = clk
+// high), reset and pseudo-random comparator outputs (fixed seed), which change in the
+// middle of each phase as the comparators' latched outputs do, away from both clock edges.
+// Every one of the 30 outputs is compared twice in each half cycle, in its middle and 1 ns
+// before the edge that ends it, from the first reset on; an X or Z on either side is a
+// failure, as is any difference. Stimulus: reset over three cycles, NCONV whole
+// conversions, a second reset asserted in the middle of phase A of a conversion, then NCONV
+// more. Prints each failure (the first 20), then a summary line; exits 1 (through $fatal)
+// on any failure. Build and run: make gl_check.
 `timescale 1ns / 1ps
 module gl_check;
     localparam int NCONV  = 24;        // conversions after each reset

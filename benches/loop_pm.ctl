@@ -1,7 +1,7 @@
-* Loop gain and phase margin by Tian's method, state by state (hand-written, product code;
-* tested by tests/loop_pm.test). Included by a deck after a .control block that only sets
-* variables (no analysis may run before this file, whose accumulators live in the constant
-* plot). The deck defines:
+* Tolvern -- loop_pm: loop gain and phase margin by Tian's method, state by state
+* (hand-written, product code; tested by tests/loop_pm.test). Included by a deck after a
+* .control block that only sets variables (no analysis may run before this file, whose
+* accumulators live in the constant plot). The deck defines:
 *   a voltage source vst whose DC value n = 0, 1, .. selects state n of the circuit
 *   the list variables loop_states (state names in the order of n) and loop_judged (for
 *   each state 1: it counts in the worst figures, 0: printed apart)

@@ -1,5 +1,6 @@
-* Power measurement of the whole-converter power deck (hand-written, product code; tested by
-* tests/power_meas.test). Included by a deck after its transient. The deck provides:
+* Tolvern -- power_meas: power measurement of the whole-converter power deck (hand-written,
+* product code; tested by tests/power_meas.test). Included by a deck after its transient.
+* The deck provides:
 *   Vipin          a 0 V source in series with the macro's VDD pin, its + node on the supply
 *                  side and its - node, vdd_m, the pin: i(vipin) is the current into the pin
 *   nodes valid, code8 .. code0   the macro's VALID and CODE pins

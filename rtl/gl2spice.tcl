@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Types out the sequencer's gate-level SPICE view from its Yosys netlist (rtl/synth.tcl):
+# Tolvern -- gl2spice: types out the sequencer's gate-level SPICE view from its Yosys
+# netlist (rtl/synth.tcl):
 #   tclsh rtl/gl2spice.tcl build/rtl/tolvern_seq_gl.v build/netlist/tolvern_seq_gl.spice
 # The view is subcircuit tolvern_seq with the ports of the d_cosim view, in the same order,
 # so that the macro takes either; each instance is a kit standard cell with its pins in the

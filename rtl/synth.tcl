@@ -1,7 +1,7 @@
-# Maps the sequencer (rtl/tolvern_seq.sv) to the kit's standard cells at typical (1.2 V, 25 C)
-# and writes the gate-level netlist build/rtl/tolvern_seq_gl.v, module tolvern_seq_gl (named
-# apart from the RTL so that both can run in one Icarus simulation; the SPICE view that
-# rtl/gl2spice.tcl types out from it is subcircuit tolvern_seq again).
+# Tolvern -- synth: maps the sequencer (rtl/tolvern_seq.sv) to the kit's standard cells at
+# typical (1.2 V, 25 C) and writes the gate-level netlist build/rtl/tolvern_seq_gl.v, module
+# tolvern_seq_gl (named apart from the RTL so that both can run in one Icarus simulation;
+# the SPICE view that rtl/gl2spice.tcl types out from it is subcircuit tolvern_seq again).
 # Usage, from the project's root: yosys -c rtl/synth.tcl   (PDK_ROOT names the kit's folder)
 #
 # The netlist is made to be simulated on transistors inside the whole converter, where each

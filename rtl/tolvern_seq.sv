@@ -1,4 +1,4 @@
-// tolvern_seq: sequencer of the Tolvern 9-bit RSD cyclic converter.
+// Tolvern -- tolvern_seq: sequencer of the 9-bit RSD cyclic converter.
 //
 // Clocked by phase A of the clock generator (PH_A): its rising edge starts phase A of a
 // cycle, its falling edge ends it. A conversion is ten cycles: 0 samples the input, 1..9

@@ -1,6 +1,6 @@
-// tolvern_seq_cosim: the sequencer with one input and one output vector, the form in which
-// ngspice's d_cosim runs it under Icarus (bit 0 of each vector is the first node listed
-// in the d_cosim instance).
+// Tolvern -- tolvern_seq_cosim: the sequencer with one input and one output vector, the
+// form in which ngspice's d_cosim runs it under Icarus (bit 0 of each vector is the first
+// node listed in the d_cosim instance).
 `timescale 1ns / 1ps
 module tolvern_seq_cosim (
     input  logic [3:0]  din,   // {cmp_lo, cmp_hi, rst_n, clk}

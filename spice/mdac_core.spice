@@ -1,8 +1,8 @@
-* mdac_core: the MDAC's core, hand-written: the OTA, the capacitor array and the switches.
-* The drawn block. Its ports include the loop-break pairs that the loop bench opens:
-* SUMP/SUMN (the capacitors' summing nodes, switch side) against OTA_INN/OTA_INP (the OTA's
-* inputs), and CMS (the common-mode feedback's sense node) against CMC (its control node).
-* In the converter each pair is one net (SUMP = OTA_INN, SUMN = OTA_INP, CMS = CMC).
+* Tolvern -- mdac_core: the MDAC's core, hand-written: the OTA, the capacitor array and the
+* switches. The drawn block. Its ports include the loop-break pairs that the loop bench
+* opens: SUMP/SUMN (the capacitors' summing nodes, switch side) against OTA_INN/OTA_INP (the
+* OTA's inputs), and CMS (the common-mode feedback's sense node) against CMC (its control
+* node). In the converter each pair is one net (SUMP = OTA_INN, SUMN = OTA_INP, CMS = CMC).
 * The P-side capacitors' top plates reach the OTA's inverting input INN, and Cf_p goes to
 * OUTP: negative feedback with OUTP - OUTN = A (INP - INN).
 .subckt mdac_core VDD VSS VINP VINN VREFP VREFN VCM VCMI VCMO IBIAS OUTP OUTN

@@ -1,11 +1,11 @@
-* tolvern_seq, d_cosim view (hand-written): the SystemVerilog sequencer compiled by Icarus
-* (build/rtl/tolvern_seq.vvp, from rtl/tolvern_seq.sv and rtl/tolvern_seq_cosim.sv) runs
-* inside ngspice. Bridges: inputs read at half the supply; outputs are driven rail to rail
-* with 0.2 ns edges into the transistor-level switch drivers and the output pins, 0.3 ns
-* after the clock edge (d_cosim delay, about a kit flip-flop's clock-to-output at tt; with
-* the default 1 ns one whole-converter run stopped on 'timestep too small' at a comparator
-* decision, with 0.3 ns the same run passed). The d_cosim vectors list their most
-* significant bit first.
+* Tolvern -- tolvern_seq, d_cosim view (hand-written): the SystemVerilog sequencer compiled
+* by Icarus (build/rtl/tolvern_seq.vvp, from rtl/tolvern_seq.sv and
+* rtl/tolvern_seq_cosim.sv) runs inside ngspice. Bridges: inputs read at half the supply;
+* outputs are driven rail to rail with 0.2 ns edges into the transistor-level switch drivers
+* and the output pins, 0.3 ns after the clock edge (d_cosim delay, about a kit flip-flop's
+* clock-to-output at tt; with the default 1 ns one whole-converter run stopped on 'timestep
+* too small' at a comparator decision, with 0.3 ns the same run passed). The d_cosim vectors
+* list their most significant bit first.
 .subckt tolvern_seq VDD VSS CLK RST_N CMP_HI CMP_LO
 + a_top_b a_vin_b a_amp_b a_rst_b b_rst_b b_amp_b lz_b negb
 + a_top_a a_vin_a a_smp_a a_hold_a a_dec_a b_top_a b_smp_a b_smx_a b_hold_a b_dec_a idle_a lz_a

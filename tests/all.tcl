@@ -1,5 +1,6 @@
-# Runs every tcltest file of the project's measurement code (tests/*.test) and exits
-# non-zero when a test fails, when a test file stops with an error, or when no test ran.
+# Tolvern -- all: runs every tcltest file of the project's measurement code (tests/*.test)
+# and exits non-zero when a test fails, when a test file stops with an error, or when no
+# test ran.
 package require tcltest 2
 namespace import ::tcltest::*
 configure -testdir [file dirname [file normalize [info script]]] -file *.test -singleproc 1

@@ -1,6 +1,6 @@
-# Tests of the code measurement of the whole-converter decks (benches/codes_meas.ctl):
-# known codes on the pins, in ngspice, must give the known figures; a missing node or a
-# reading outside the transient must not give max_err_lsb.
+# Tolvern -- tests of the code measurement of the whole-converter decks
+# (benches/codes_meas.ctl): known codes on the pins, in ngspice, must give the known
+# figures; a missing node or a reading outside the transient must not give max_err_lsb.
 package require tcltest 2
 namespace import ::tcltest::*
 

@@ -1,8 +1,8 @@
-# Tests of the MDAC gain fit (benches/gain_fit.ctl) on synthetic readings: a chain of
-# amplifications of known gain and offset, laid out in time as the mdac_gain bench lays its
-# conversions out (short conversions reading cycles 1 and 2, full ones cycles 1 to nlast),
-# written as PWL sources; the fit must give the known gains, offsets and cycle-1 offset,
-# pick the worse set and reading in either order, and print no gain when a node is
+# Tolvern -- tests of the MDAC gain fit (benches/gain_fit.ctl) on synthetic readings: a
+# chain of amplifications of known gain and offset, laid out in time as the mdac_gain bench
+# lays its conversions out (short conversions reading cycles 1 and 2, full ones cycles 1 to
+# nlast), written as PWL sources; the fit must give the known gains, offsets and cycle-1
+# offset, pick the worse set and reading in either order, and print no gain when a node is
 # missing, a digit is garbled, a reading lies past the transient or the points do not
 # spread.
 package require tcltest 2

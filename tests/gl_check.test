@@ -1,6 +1,6 @@
-# Tests of the sequencer's equivalence check (benches/gl_check.sv): the mapped netlist
-# (build/rtl/tolvern_seq_gl.v, from make gl) passes, and the same netlist with one gate
-# changed must fail, with its failures printed. Needs Icarus and the kit's cell models.
+# Tolvern -- tests of the sequencer's equivalence check (benches/gl_check.sv): the mapped
+# netlist (build/rtl/tolvern_seq_gl.v, from make gl) passes, and the same netlist with one
+# gate changed must fail, with its failures printed. Needs Icarus and the kit's cell models.
 package require tcltest 2
 namespace import ::tcltest::*
 

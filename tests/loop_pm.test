@@ -1,8 +1,8 @@
-# Tests of the loop-gain and phase-margin measurement (benches/loop_pm.ctl) on synthetic
-# loops with known return ratios (tests/cases/loop_synth.inc): two-pole loops, loaded on
-# both sides of each break, in states of known margin; the worst picked in both orders; a
-# state set apart; operating points off or unread, a loop without a crossover, an inverted
-# loop and a short state list, which must not give the worst figures.
+# Tolvern -- tests of the loop-gain and phase-margin measurement (benches/loop_pm.ctl) on
+# synthetic loops with known return ratios (tests/cases/loop_synth.inc): two-pole loops,
+# loaded on both sides of each break, in states of known margin; the worst picked in both
+# orders; a state set apart; operating points off or unread, a loop without a crossover, an
+# inverted loop and a short state list, which must not give the worst figures.
 package require tcltest 2
 namespace import ::tcltest::*
 

@@ -1,5 +1,5 @@
-# Tests of the power measurement (benches/power_meas.ctl) on a deck of known sources
-# (tests/cases/power_meas_known.sp): the known answer, and inputs it must refuse.
+# Tolvern -- tests of the power measurement (benches/power_meas.ctl) on a deck of known
+# sources (tests/cases/power_meas_known.sp): the known answer, and inputs it must refuse.
 package require tcltest 2
 namespace import ::tcltest::*
 
