@@ -64,7 +64,9 @@ test: views gl_check tests signoff
 tests:
 	tclsh tests/all.tcl
 
-JOBS ?= $(shell nproc)
+# the cores this process may use; nproc alone would follow OMP_NUM_THREADS (set to 1 for
+# ngspice's OpenMP in many set-ups) and run the benches one at a time
+JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 signoff: views
 	@for c in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$c"; signoff run -j $(JOBS) $$c || exit 1; done
