@@ -103,15 +103,15 @@ otherwise); "crossings" and "mismatch" are the runs recorded in ``doc/crossings.
      - medium
      - 25 % headroom; each bench's measured CPU time at ss_cold in the README; the benches and faults at most 12,000 CPU-s.
      - README table of CPU-s at ss_cold; CI wall time from .ci/run.
-     - open: CI took 36.5 min and 8,925 CPU-s (.ci/run, 8 cores): within 12,000 CPU-s, over 30 min; the power bench (24 min, the sequencer as kit cells) is the longest; before, 57.5 min and 15,622 CPU-s (CI of 3995e79)
-     - CI of commit 6a00a12
+     - met: CI took 21.9 min and 8,433 CPU-s (.ci/run, 8 cores), within 30 min and 12,000 CPU-s, after the power deck started from the operating point at reltol 1e-3 (479 CPU-s in that run against 24 min of wall time before); before, 36.5 min and 8,925 CPU-s (CI of 6a00a12) and 57.5 min and 15,622 CPU-s (CI of 3995e79)
+     - CI of commit b798c06
    * - R12
      - The whole-converter transient costs about 85 CPU-s a conversion at tt and stops on 'timestep too small' for inputs away from the code centres (6 of 9 runs over three corners).
      - high
      - The stops fell where a slow edge was squared by a high-gain stage inside one long time step: the comparators' own latch-clock delay (RC-loaded inverters). The comparators now redistribute on PH_B_N and fire on PH_A, with no delay of their own, and the configuration sets xtrtol 7 again (about half the Newton iterations). Before that, a tail bleeder in the comparator (the tail node floated in reset) and the bridges of the switch drivers confined by CK; the offset read from the residue in one run of three conversions. One offset sample still stops, at a clock edge in a quiet stretch, cause open (doc/failures.md).
      - dc_edges at three corners with no run stopping; CPU-s a conversion by rusage (doc/failures.md); the offset bench at three conversions a sample; CI wall time.
-     - dc_codes 0 / 0 / 0 (tt / ss_cold / ff_hot) and dc_edges at the three corners with no stop; the two-conversion run at the four crossings with no stop; 19 of 20 offset samples, sample 14 stopped at 2.2 us (offset row open); dc_codes 151,660 Newton iterations at tt against 316,500 with trtol 1, 718 CPU-s in CI (71.8 a conversion on the loaded machine)
-     - CI of commit 6a00a12; design: dc_edges and crossings on its circuit, 2026-12-25
+     - dc_codes 0 / 0 / 0 (tt / ss_cold / ff_hot) and dc_edges at the three corners with no stop; the two-conversion run at the four crossings with no stop; 19 of 20 offset samples, sample 14 stopped at 2.2 us in both CI runs (offset row open after three recorded attempts; -0.02848 LSB with a 2 ns step limit, outside CI); dc_codes 151,660 Newton iterations at tt against 316,500 with trtol 1, 773 CPU-s in CI (77.3 a conversion on the loaded machine; aim 40, open)
+     - CI of commits 6a00a12 and b798c06; design: dc_edges and crossings on the circuit of 6a00a12, 2026-12-25
    * - R13
      - mdac_gain and loop fed the OTA an ideal 10 uA at every corner, where the bias block gives 6.9 uA at ss_cold and 15.2 uA at ff_hot.
      - high

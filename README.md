@@ -34,7 +34,7 @@ first cycle, so that the OTA's offset of the first cycle cancels against the oth
 
 ## Results
 
-From the CI run of commit 6a00a12 (`.ci/run` on a clean clone, 2026-12-25, 8 cores),
+From the CI run of commit b798c06 (`.ci/run` on a clean clone, 2026-12-25, 8 cores),
 schematic: the xschem leaf cells with the kit's junction areas and estimated wire loads; no
 block is drawn yet, and the model, the logic bench and the flow are not built
 (signoff/pending). Row figures are signoff's; "design" rows have no locked limit and come
@@ -43,8 +43,8 @@ from `signoff sim` runs of one bench at one corner on the same circuit ("sim").
 | row or figure | limit | tt | ss_cold | ff_hot | run | status |
 |---|---|---|---|---|---|---|
 | convert_tt, dc_codes: worst code error over ten DC inputs (max_err_lsb) | <= 1 LSB | 0 | 0 | 0 | CI, dc_codes | met |
-| offset: worst of 20 mismatch samples (offset_abs_lsb) | <= 0.5 LSB | 0.11771 over 19 samples (sample 17); sample 14 stopped | - | - | CI, offset | open (pending): one sample has no figure |
-| power while converting (power_mw) | <= 1.6 mW | 0.2547 | - | - | CI, power | met |
+| offset: worst of 20 mismatch samples (offset_abs_lsb) | <= 0.5 LSB | 0.11771 over 19 samples (sample 17); sample 14 stopped (-0.02848 with a 2 ns step limit, outside CI) | - | - | CI, offset | open (pending): one sample has no figure in CI |
+| power while converting (power_mw) | <= 1.6 mW | 0.2548 | - | - | CI, power | met |
 | mdac_gain: gain error, worst set and reading (gain_err_pct) | <= 0.1 % | 0.00825 | 0.01136 | 0.05391 | CI, mdac_gain | met |
 | loop_pm: amplify-phase and idle loops (dm_pm_deg) | >= 60 deg | 85.79 | 65.36 | 80.59 | CI, loop | met |
 | cm_loop_pm: CMFB loop (cm_pm_deg) | >= 45 deg | 67.43 | 57.40 | 65.55 | CI, loop | met |
@@ -55,10 +55,13 @@ from `signoff sim` runs of one bench at one corner on the same circuit ("sim").
 | model_agreement, no_missing_codes, sndr, logic_bench, logic_reset, flow rows | | | | | | not built |
 
 Both planted faults were caught in that run (bias_no_startup by bias_startup,
-crossed_sampling_straight by mdac_gain). The loop and startup figures equal those of the
-CI run of commit 3995e79. mdac_gain moved from 0.00872 / 0.01193 / 0.05541 % there: its
-bench drives its switches through XSPICE gates, so the configuration's xtrtol 7 reaches it
-too (trtol 7 in place of 1).
+crossed_sampling_straight by mdac_gain). The dc_codes, offset, mdac_gain, loop and startup
+figures equal those of the CI run of commit 6a00a12 (the same circuit); power there was
+0.2547 mW from a deck that ramped the supply from zero at reltol 1e-4, here 0.254751 mW from
+the operating point at reltol 1e-3 (doc/failures.md, power bench). The loop and startup
+figures equal those of the CI run of commit 3995e79. mdac_gain moved from 0.00872 / 0.01193
+/ 0.05541 % there: its bench drives its switches through XSPICE gates, so the
+configuration's xtrtol 7 reaches it too (trtol 7 in place of 1).
 
 The crossings of the specification's ranges and the mismatch of the gain and the comparator
 levels are in doc/crossings.md (`make crossings`, `make mismatch`, outside CI); the design
@@ -75,7 +78,9 @@ delay, was squared by an inverter inside one long time step. The comparators now
 latch clock from the clock generator, and the converter runs take xtrtol 7 again: about
 half the Newton iterations of before, and no stop in dc_codes and dc_edges at three corners,
 the two-conversion runs at the four crossings, or 19 of the 20 offset samples. One offset
-sample (14) still stops, in a quiet stretch at a clock edge; its cause is open.
+sample (14) still stops, in a quiet stretch at a clock edge, inside the kit's MOS model's
+evaluation (a NaN); three recorded attempts found no cause in the circuit or the deck to
+remove (doc/failures.md), so the offset row stays on the pending list.
 
 ## Set-up
 
@@ -98,17 +103,17 @@ runs `make test` with an empty HOME and prints `signoff/pending`.
 
 ## Bench run times
 
-The CI run of 6a00a12 (8 cores): `.ci/run` took 36.5 min wall and 8,925 CPU-s
-(`/usr/bin/time`), within the budget of 12,000 CPU-s for the benches and faults but over
-CI's aim of 30 min (the pending row run_time). The CI run of 1f15e79 (the same circuit and benches, these
-results written in) ended SIGNOFF OPEN, exit 0, in 37.5 min and 9,639 CPU-s, offset sample
-14 stopping again at the same point. Of it (ngspice's analysis time): dc_codes 718
-CPU-s at tt, 632 at ss_cold and 728 at ff_hot; the offset bench 203 to 259 CPU-s a sample
-(three conversions), 19 samples and one that stopped after 37 s; the power bench ran 24 min
-of wall time (00:37 to 01:01 UTC), the longest bench, started 11 minutes in; the two faults
-69 s. CPU-s a bench at ss_cold from `signoff sim` on a shared 8-core machine (working tree
-of 2026-12-24): mdac_gain 97, loop 118, ota_gain 2.4, startup 78. The table of CPU-s
-against each change is in doc/failures.md (Whole converter).
+The CI run of b798c06 (8 cores, empty HOME): `.ci/run` took 21.9 min wall and 8,433 CPU-s
+(`/usr/bin/time`), within CI's aim of 30 min and the budget of 12,000 CPU-s for the benches
+and faults (on a 2-core machine about 70 min). Of it (ngspice's analysis time): dc_codes
+773 CPU-s at tt, 699 at ss_cold and 818 at ff_hot (77.3, 69.9 and 81.8 a conversion, against
+the aim of 40: the pending row run_time); the offset bench 225 to 260 CPU-s a sample (three
+conversions), 19 samples and one that stopped after 46 s; the power bench 479 CPU-s (4.95
+us from the operating point at reltol 1e-3; it ran 24 min of wall time in CI before, from a
+supply ramp at 1e-4); the two faults 59 s. CPU-s a bench at ss_cold from `signoff sim` on a
+shared 8-core machine (working tree of 2026-12-24): mdac_gain 97, loop 118, ota_gain 2.4,
+startup 78. The table of CPU-s against each change is in doc/failures.md (Whole converter).
+Earlier CI runs: 6a00a12, 36.5 min and 8,925 CPU-s; 1f15e79, 37.5 min and 9,639 CPU-s.
 
 ## Layout of the repository
 

@@ -209,6 +209,7 @@ them (bench, corner, schematic unless said).
 | commit 6a00a12, xtrtol 7, in CI (8 runs at once) | dc_codes tt | 718 | 71.8 | 151,660 |
 | commit 6a00a12, xtrtol 7, in CI (8 runs at once) | dc_codes ss_cold / ff_hot | 632 / 728 | 63.2 / 72.8 | 140,173 / 158,397 |
 | commit 6a00a12, xtrtol 7, no other run of the project on the machine | dc_codes tt | 859 | 85.9 | 151,660 |
+| commit b798c06 (the same circuit), in CI (8 runs at once) | dc_codes tt / ss_cold / ff_hot | 773 / 699 / 818 | 77.3 / 69.9 / 81.8 | 151,660 / 140,173 / 158,397 |
 
   xtrtol 7 is the one large lever: with the comparators' delay chain gone (above) the
   converter runs take it without stopping, and a ten-conversion run needs 2.09 times fewer
@@ -249,6 +250,13 @@ them (bench, corner, schematic unless said).
   alike), under the plan's 4 ns; 4.34 ns at tt (dc_edges, first cycles, ff_hot). Cause: the
   non-overlap RC (rppd 75u, 200 fF) was sized for about 6 ns at tt. Fix: rppd 110u: 4.40
   and 4.42 ns at ff_hot (first two cycles; tt and ss_cold not read).
+
+- **CI ran the benches one at a time.** A CI run started from a shell with
+  OMP_NUM_THREADS=1 (2026-12-25) had run dc_codes at tt and ss_cold one after the other and
+  nothing else after 17 minutes. Cause: the Makefile took signoff's job count from `nproc`,
+  which follows OMP_NUM_THREADS. Fix: the count from `nproc` with OMP_NUM_THREADS and
+  OMP_THREAD_LIMIT removed from its environment (the cores the process may use); the CI run
+  of b798c06 from the same shell took 21.9 min.
 
 ## OTA
 
