@@ -189,7 +189,7 @@ C {lab_pin.sym} 5000 1670 0 0 {name=l107 sig_type=std_logic lab=CZN}
 C {lab_pin.sym} 5000 1730 0 0 {name=l108 sig_type=std_logic lab=OUTN}
 T {same as CCP} 5060 1670 0 0 0.2 0.2 {}
 T {SC-CMFB: fixed caps CMP/CMN sense the output CM on CMS; two switched sets, SA (on the outputs in phase A, reset to VCMO in phase B) and SB (the reverse), hold V(OUT)-V(CMS) at zero on average, so the CMFB pair sees the output CM.} 1000 4100 0 0 0.25 0.25 {}
-T {RCMP/RCMN: 1 MOhm rppd from each output to CMS give CMS its DC path (consistent with the SC steady state, where CMS equals the output CM); MOS pseudo-resistors were tried and lose to the CMFB gate leakage at ss_cold.} 1000 4135 0 0 0.25 0.25 {}
+T {RCMP/RCMN: 1 MOhm rhigh from each output to CMS give CMS its DC path (consistent with the SC steady state, where CMS equals the output CM); MOS pseudo-resistors were tried and lose to the CMFB gate leakage at ss_cold.} 1000 4135 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 4300 0 0 {name=CMP model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 4270 0 0 {name=l109 sig_type=std_logic lab=CMS}
 C {lab_pin.sym} 1000 4330 0 0 {name=l110 sig_type=std_logic lab=OUTP}
@@ -198,11 +198,11 @@ C {sg13g2_pr/cap_cmim.sym} 1400 4300 0 0 {name=CMN model=cap_cmim w=5.8u l=5.8u 
 C {lab_pin.sym} 1400 4270 0 0 {name=l111 sig_type=std_logic lab=CMS}
 C {lab_pin.sym} 1400 4330 0 0 {name=l112 sig_type=std_logic lab=OUTN}
 T {same as CMP} 1460 4270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1900 4300 0 0 {name=RCMP w=0.5u l=1923u model=rppd body=VSS spiceprefix=X b=0 m=1 value="expr_eng(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )"}
+C {sg13g2_pr/rhigh.sym} 1900 4300 0 0 {name=RCMP w=0.5u l=25.5u model=rhigh body=VSS spiceprefix=X b=12 m=1 value="expr_eng(  ( 1.6e-4 / @w + 1360.0 * ( (@b + 1)* @l + ( 1.081*( @w - 0.04e-6 ) + 0.18e-6 )*@b ) / ( @w - 0.04e-6 ) ) / @m  )"}
 C {lab_pin.sym} 1900 4270 0 0 {name=l113 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1900 4330 0 0 {name=l114 sig_type=std_logic lab=CMS}
-T {1 MOhm rppd: DC path OUT-CMS for the operating point (the SC sets cannot give one), linear so that P and N cancel at any swing; costs about 0.3 dB of gain (2 MOhm across the outputs)} 1960 4270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2300 4300 0 0 {name=RCMN w=0.5u l=1923u model=rppd body=VSS spiceprefix=X b=0 m=1 value="expr_eng(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )"}
+T {1 MOhm rhigh (1.36 kOhm a square): DC path OUT-CMS for the operating point (the SC sets cannot give one), linear so that P and N cancel at any swing; costs about 0.3 dB of gain (2 MOhm across the outputs). A snake of 13 fingers, l=25.5u a finger as the generator draws it, b=12 bends (the kit model adds 1.081 weff + 0.18u a bend): 1.004 MOhm in 12.3 x 26.8 um, a column beside the switches; the 1.9 mm rppd bar it replaces put about 90 fF on each end} 1960 4270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2300 4300 0 0 {name=RCMN w=0.5u l=25.5u model=rhigh body=VSS spiceprefix=X b=12 m=1 value="expr_eng(  ( 1.6e-4 / @w + 1360.0 * ( (@b + 1)* @l + ( 1.081*( @w - 0.04e-6 ) + 0.18e-6 )*@b ) / ( @w - 0.04e-6 ) ) / @m  )"}
 C {lab_pin.sym} 2300 4270 0 0 {name=l115 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 2300 4330 0 0 {name=l116 sig_type=std_logic lab=CMS}
 T {same as RCMP} 2360 4270 0 0 0.2 0.2 {}
