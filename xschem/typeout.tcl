@@ -73,6 +73,9 @@ proc mos {type w ng} {
 # ---------------------------------------------------------------- cap_array
 # Cs = Cf = 2 units of 9.1 um x 9.1 um cap_cmim (1.5 fF/um2 and 0.04 fF/um of edge:
 # 125.7 fF a unit, 251 fF a capacitor). Plus (top plate) to the summing-node side.
+# 16 active units and a full ring of 20 dummies, 36 units in all (Design review of the Tolvern
+# plan, R16): the drawn array is 6 x 6, the active units a 4 x 4 core inside the ring, each
+# capacitor's two units point-symmetric about the centre; the placement is the layout's.
 proc cap_array {out} {
     set caps {
         CSAP TAP BSAP  CFAP TAP BFAP  CSAN TAN BSAN  CFAN TAN BFAN
@@ -82,7 +85,7 @@ proc cap_array {out} {
     foreach n {TAP TAN BSAP BSAN BFAP BFAN TBP TBN BSBP BSBN BFBP BFBN VSS} {
         lappend ports iopin $n
     }
-    header $out "cap_array: Cs and Cf of capacitor sets A and B, both sides, with dummies" $ports
+    header $out "cap_array: Cs and Cf of capacitor sets A and B, both sides, inside a full dummy ring" $ports
     set x 0
     foreach {name top bot} $caps {
         foreach u {1 2} {
@@ -93,13 +96,13 @@ proc cap_array {out} {
             incr x 200
         }
     }
-    # dummies closing the common-centroid array's ends; both plates on VSS
-    foreach u {1 2 3 4} {
-        inst $out sg13g2_pr/cap_cmim.sym $x 0 \
+    # the dummy ring around the 4 x 4 core: every active unit has units on all four sides,
+    # so each sees the same etch and fringe surroundings; both plates on VSS
+    for {set u 1} {$u <= 20} {incr u} {
+        inst $out sg13g2_pr/cap_cmim.sym [expr {($u - 1) % 10 * 200}] [expr {(($u - 1) / 10 + 1) * 400}] \
             "name=CDUM$u model=cap_cmim w=9.1e-6 l=9.1e-6 m=1 spiceprefix=X" \
             [list c0 VSS c1 VSS] \
-            "dummy unit at an end of the array, both plates on VSS, for matching of the edge units"
-        incr x 200
+            "dummy unit of the ring, both plates on VSS"
     }
 }
 
