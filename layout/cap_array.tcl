@@ -49,6 +49,13 @@
 #   TAP 16.05  TAN 22.85  TBP 29.75  TBN 36.55   BSAP 44.35  BFAP 48.45  BSAN 52.55
 #   BFAN 56.65  BSBP 60.75  BFBP 64.85  BSBN 68.95  BFBN 73.05;  VSS Metal2 x 39..41, y 0..2.
 
+# any error stops the run with a non-zero exit (Magic alone would exit 0)
+if {![info exists ::cap_array_inner]} {
+    set ::cap_array_inner 1
+    if {[catch {source [info script]} err]} { puts stderr "cap_array.tcl: $err"; exit 1 }
+    exit 0
+}
+
 set out [file join [pwd] build layout]
 file mkdir $out
 cd $out

@@ -33,6 +33,13 @@
 # controls and VINP VINN VREFP VREFN VCM OUTP OUTN on the right edge; controls on Metal2
 # and buses on Metal3, 1 x 1 um; VSS the Metal1 rails (2 um) along the bottom and top edges.
 
+# any error stops the run with a non-zero exit (Magic alone would exit 0)
+if {![info exists ::mdac_sw_inner]} {
+    set ::mdac_sw_inner 1
+    if {[catch {source [info script]} err]} { puts stderr "mdac_sw.tcl: $err"; exit 1 }
+    exit 0
+}
+
 set out [file join [pwd] build layout]
 file mkdir $out
 cd $out

@@ -19,24 +19,6 @@ xsw VDD VSS VINP VINN VREFP VREFN VCM VCMI OUTP OUTN SUMP SUMN
 + A_DN A_DN_N A_DZ A_DZ_N A_BFR A_BFR_N B_TOP B_TOP_N B_BSO B_BSO_N B_BSX B_BSX_N
 + B_BFO B_BFO_N B_CONN B_CONN_N B_DP B_DP_N B_DN B_DN_N B_DZ B_DZ_N B_BFR B_BFR_N
 + IDLE IDLE_N mdac_sw
-* Estimated wire loads (schematic only; the extracted layout replaces them): OUT runs to
-* eight switches, the comparators and the CMFB (about 150 um of Metal2 at 0.2 fF/um); each
-* summing node to four switches and the OTA's input pair (about 50 um); each capacitor
-* bottom plate to its switches (about 30 um).
-Cwire_outp OUTP VSS 30f
-Cwire_outn OUTN VSS 30f
-Cwire_sump SUMP VSS 10f
-Cwire_sumn SUMN VSS 10f
-Cwire_tap TAP VSS 5f
-Cwire_tan TAN VSS 5f
-Cwire_tbp TBP VSS 5f
-Cwire_tbn TBN VSS 5f
-Cwire_bsap BSAP VSS 6f
-Cwire_bsan BSAN VSS 6f
-Cwire_bfap BFAP VSS 6f
-Cwire_bfan BFAN VSS 6f
-Cwire_bsbp BSBP VSS 6f
-Cwire_bsbn BSBN VSS 6f
-Cwire_bfbp BFBP VSS 6f
-Cwire_bfbn BFBN VSS 6f
+* No estimated wire loads: the core is drawn (layout/mdac_core.tcl), and its extraction gives
+* its wiring capacitance to every run that includes it.
 .ends mdac_core
