@@ -11,22 +11,27 @@
 #           43.35 a VSS line (Metal3, full height) between them and the bottom plates
 #           44.35 + 4.1 i: BSAP BFAP BSAN BFAN BSBP BFBP BSBN BFBN   bottom plates, right
 # Bands, top to bottom (the top one is flipped, rails shared, VSS on both edges):
-#   T1  VIN sampling (A), crossed OUT sampling (B); top plates of A to VCMI
+#   T1  VIN sampling (A), crossed OUT sampling (B); top plates of A to VCMI; off OUTN-SUMP
 #   T2  OUT sampling and feedback (A, B); A's top plates to SUMP/SUMN; idle OUTP-SUMP
-#   T3  the DAC's VREFP pmos and VREFN nmos (A, B); top plates of B to VCMI
+#   T3  the DAC's VREFP pmos and VREFN nmos (A, B); top plates of B to VCMI; off OUTP-SUMN
 #   T4  the DAC's VCM and Cf's reset (A, B); B's top plates to SUMP/SUMN; idle OUTN-SUMN
+# The two off switches (gates on the rails) are the idle switches mirrored across the
+# shared VDD rail, in the same column: their OUT-to-summing-node wiring capacitance is
+# crossed, so it cancels the idle switches' in the differential gain.
 # In each band: a VSS rail with substrate ties, the nmos gate tracks (Metal2), the nmos
 # row, the pmos row in an N-well, the pmos gate tracks, a VDD rail with well ties. Each
 # gate joins its track by a Metal3 stub. The buses run in Metal4 over the devices. The
 # summing nodes (TAP..TBN, SUMP, SUMN) and VCMI stay left of x = 42.55, OUT and the other
 # buses right of it, the bottom plates right of a VSS line at 43.35: no OUT or bottom-plate
 # wire crosses or runs beside a summing wire; the idle switch is the one place where OUT
-# and a summing node meet. Extracted with Magic (capacitance only): summing node to OUT
-# or to a bottom plate at most 0.05 fF, except across the idle switches, SUMP-OUTP 0.61 fF
-# and SUMN-OUTN 0.63 fF when stacked with cap_array (its contact strips at 40 % coverage,
-# about 0.33 fF of that): a feedback capacitance beside Cf that the schematic lacks.
-# Checked: the kit's KLayout DRC (its maximal deck too) clean, LVS against the schematic
-# netlist a match (76 devices, 62 ports); antenna and density rules not run.
+# and a summing node meet (with their off copies). Extracted with Magic (capacitance only,
+# the drawn core): summing node to OUT or to a bottom plate at most 0.05 fF, except across
+# the idle switches, SUMP-OUTP 0.629 fF and SUMN-OUTN 0.629 fF (the contact strips at 40 %
+# coverage about 0.33 fF of that), a feedback capacitance beside Cf, met by the off copies'
+# SUMP-OUTN 0.632 fF and SUMN-OUTP 0.610 fF. Without the copies the core's gain at tt was
+# 1.9954 (set A) and 1.9906 (set B); with them 2.0004 and 1.9997.
+# Checked: the kit's KLayout DRC clean, LVS against the schematic netlist a match
+# (80 devices, 62 ports); antenna and density rules not run.
 #
 # Pins: capacitor nodes on the top edge (Metal3, 1 um wide, at the x above); the summing
 # controls, SUMP, SUMN, VCMI and VDD (Metal2, 2 x 2 um) on the left edge; the other
@@ -194,19 +199,22 @@ proc xbar {c b y} {
 #   kind idle: the small one with its contacts over 40 % of the fingers' width: the
 #     switch between OUT and a summing node, whose drain-to-source coupling (mostly the
 #     contact strips side by side, 0.27 fF a finger at full coverage, extracted) adds to Cf
+#   kind off: the idle one drawn alike, its nmos gate on the VSS rail and its pmos gate on
+#     the VDD rail (Metal1 from the gate pad): the crossed copy that cancels that coupling
 #   kind dac: pmos to bus YP (gate GP), nmos to bus YN (gate GN)
 proc cell {b c kind xnode ynode g gn {ynode2 ""}} {
-    global NSLOT PSLOT BSLOT YN YP4 YP2 bslot gslot
+    global NSLOT PSLOT BSLOT YN YP4 YP2 HB bslot gslot
     switch $kind {
         mid   { set nfn 2; set wp 4.0; set nfp 2 }
         big   { set nfn 4; set wp 4.0; set nfp 4 }
         small { set nfn 1; set wp 2.0; set nfp 2 }
         idle  { set nfn 1; set wp 2.0; set nfp 2 }
+        off   { set nfn 1; set wp 2.0; set nfp 2 }
         dac   { set nfn 2; set wp 2.0; set nfp 4 }
     }
     set xd [cxd $c]; set xl [cxl $c]; set xr [cxr $c]
     set yp [expr {$wp == 4.0 ? $YP4 : $YP2}]
-    set cov [expr {$kind eq "idle" ? 40 : 100}]
+    set cov [expr {$kind in {idle off} ? 40 : 100}]
     place $b nmos 2.0 $nfn $xd $YN $cov
     place $b pmos $wp $nfp $xd $yp $cov
     # bars: nmos X +0.6, Y -0.4; pmos w 4 X +1.0, Y -1.0; pmos w 2 X +0.35, Y -0.55;
@@ -228,7 +236,7 @@ proc cell {b c kind xnode ynode g gn {ynode2 ""}} {
     bar $b $xd $nfn 0 $ynx $xl $hh
     bar $b $xd $nfp 0 $ypx $xl $hh
     bar $b $xd $nfn 1 $yny $xr $hh
-    if {$kind eq "idle"} {
+    if {$kind in {idle off}} {
         # the pmos's middle strip leaves on Metal3 straight towards the nmos, then across
         # to the right line: no Metal2 of it runs beside the X bar
         set ym [expr {$YN + 1.6}]
@@ -242,12 +250,17 @@ proc cell {b c kind xnode ynode g gn {ynode2 ""}} {
         bar $b $xd $nfp 1 $ypy $xr $hh
     }
     # gates
-    set sn [lindex $NSLOT [dict get $gslot $b,$g]]
-    set sp [lindex $PSLOT [dict get $gslot $b,$gn]]
-    gate $b $xd [expr {$YN - 1.205}] [expr {$YN - 1.045}] 1 $sn
-    gate $b $xd $gb1 $gb2 0 $sp
-    use gtrk $g $b $sn $xd
-    use gtrk $gn $b $sp $xd
+    if {$kind eq "off"} {
+        BR $b metal1 [expr {$xd-0.15}] 0.0 [expr {$xd+0.15}] [expr {$YN - 1.045}]
+        BR $b metal1 [expr {$xd-0.15}] $gb1 [expr {$xd+0.15}] $HB
+    } else {
+        set sn [lindex $NSLOT [dict get $gslot $b,$g]]
+        set sp [lindex $PSLOT [dict get $gslot $b,$gn]]
+        gate $b $xd [expr {$YN - 1.205}] [expr {$YN - 1.045}] 1 $sn
+        gate $b $xd $gb1 $gb2 0 $sp
+        use gtrk $g $b $sn $xd
+        use gtrk $gn $b $sp $xd
+    }
     # X node: a column line (capacitor node) or a bus line of its own (idle switch)
     if {[string match B* $xnode] || [string match T* $xnode]} {
         xbar $c $b $ynx; xbar $c $b $ypx
@@ -266,7 +279,10 @@ proc cell {b c kind xnode ynode g gn {ynode2 ""}} {
         use btrk $ynode $b $s2 $xr
     } else {
         set s [lindex $BSLOT [dict get $bslot $b,$ynode]]
-        yline $b $xr $yny $ypy $s
+        # idle and off: the OUT line reaches the top bus slot whichever slot it joins, so
+        # that the four run alike beside their summing-node line
+        set y2 [expr {$kind in {idle off} ? [lindex $BSLOT 3] : $ypy}]
+        yline $b $xr $yny $y2 $s
         use btrk $ynode $b $s $xr
     }
 }
@@ -284,13 +300,13 @@ foreach {b list} {
 } { foreach {g s} $list { dict set gslot $b,$g $s } }
 set bslot [dict create]
 foreach {b list} {
-    T1 {VINP 0 VINN 1 OUTP 2 OUTN 3 VCMI 2}
+    T1 {VINP 0 VINN 1 OUTP 2 OUTN 3 VCMI 2 SUMP 0}
     T2 {SUMP 0 SUMN 1 OUTP 2 OUTN 3}
-    T3 {VREFN 0 VREFP 3 VCMI 2}
+    T3 {VREFN 0 VREFP 3 VCMI 2 SUMN 1 OUTP 2}
     T4 {SUMP 0 SUMN 1 VCM 2 OUTN 3}
 } { foreach {n s} $list { dict set bslot $b,$n $s } }
 
-# ---------------------------------------------------------------- the 38 switches
+# ---------------------------------------------------------------- the 40 switches
 # band column kind X Y gate gate_N  (dac: X, pmos bus, gate of pmos, gate of nmos, nmos bus)
 foreach {b c kind x y g gn} {
     T1 BSAP mid BSAP VINP A_VIN A_VIN_N     T1 BFAP mid BFAP VINP A_VIN A_VIN_N
@@ -311,6 +327,7 @@ foreach {b c kind x y g gn} {
     T4 BFBP small BFBP VCM B_BFR B_BFR_N    T4 BFBN small BFBN VCM B_BFR B_BFR_N
     T4 TBP  big TBP  SUMP B_CONN B_CONN_N   T4 TBN  big TBN  SUMN B_CONN B_CONN_N
     T4 IDLE idle SUMN OUTN IDLE IDLE_N
+    T1 IDLE off  SUMP OUTN VSS VDD          T3 IDLE off  SUMN OUTP VSS VDD
 } { cell $b $c $kind $x $y $g $gn }
 # the DAC: pmos to VREFP, nmos to VREFN (p side: d = +1 on the pmos; n side the reverse)
 foreach {c x gp gnm} {BSAP BSAP A_DP_N A_DN  BSAN BSAN A_DN_N A_DP

@@ -117,7 +117,8 @@ set tgsize {
 }
 proc mdac_sw {out} {
     global tgsize
-    # name kind size node1 node2 gate   (kind tg: gate and gate_N; n: nmos alone; p: pmos on gate)
+    # name kind size node1 node2 gate   (kind tg: gate and gate_N; n: nmos alone; p: pmos on gate;
+    # off: a TG held off, nmos gate on VSS, pmos gate on VDD, no control)
     set sw {
         atop_p  tg mid   TAP  VCMI  A_TOP   atop_n  tg mid   TAN  VCMI  A_TOP
         avins_p tg mid   BSAP VINP  A_VIN   avins_n tg mid   BSAN VINN  A_VIN
@@ -140,6 +141,7 @@ proc mdac_sw {out} {
         bdz_p   tg mid   BSBP VCM   B_DZ    bdz_n   tg mid   BSBN VCM   B_DZ
         bbfr_p  tg small BFBP VCM   B_BFR   bbfr_n  tg small BFBN VCM   B_BFR
         idle_p  tg small OUTP SUMP  IDLE    idle_n  tg small OUTN SUMN  IDLE
+        idlex_p off small OUTN SUMP -       idlex_n off small OUTP SUMN -
     }
     set ports {iopin VDD iopin VSS}
     foreach n {VINP VINN VREFP VREFN VCM VCMI OUTP OUTN SUMP SUMN
@@ -150,7 +152,7 @@ proc mdac_sw {out} {
                B_TOP B_BSO B_BSX B_BFO B_CONN B_DP B_DN B_DZ B_BFR IDLE} {
         lappend ports ipin $g ipin ${g}_N
     }
-    header $out "mdac_sw: sampling, top-plate, flip, DAC, reset, crossed-sampling and idle switches of the MDAC" $ports
+    header $out "mdac_sw: sampling, top-plate, flip, DAC, reset, crossed-sampling and idle switches of the MDAC, and the idle switches' crossed copies held off" $ports
     set x 0
     foreach {name kind size a b g} $sw {
         switch $kind {
@@ -170,6 +172,14 @@ proc mdac_sw {out} {
                 inst $out sg13g2_pr/sg13_lv_pmos.sym $x 300 "name=MP_$name [mos pmos 8u 4]" \
                     [list D $a G $g S $b B VDD] \
                     "DAC to VREFP (0.9 V): pmos alone has 0.9 V of gate drive; about 0.5 kOhm at tt, in the loop"
+            }
+            off {
+                lassign [dict get $tgsize $size] wn ngn wp ngp
+                inst $out sg13g2_pr/sg13_lv_nmos.sym $x 0 "name=MN_$name [mos nmos $wn $ngn]" \
+                    [list D $a G VSS S $b B VSS] \
+                    "TG $size held off, crossed beside the idle switch: its drain-to-source wiring capacitance cancels the idle switch's in the differential gain"
+                inst $out sg13g2_pr/sg13_lv_pmos.sym $x 300 "name=MP_$name [mos pmos $wp $ngp]" \
+                    [list D $a G VDD S $b B VDD] "pmos half of the same, held off"
             }
             default { error "mdac_sw: unknown switch kind $kind" }
         }
