@@ -9,13 +9,14 @@ NET := build/netlist
 LEAVES := ota cap_array mdac_sw comparator bias cmref clkgen swdrv
 GENERATED := xschem/cap_array.sch xschem/mdac_sw.sch xschem/swdrv.sch
 
-.PHONY: all views netlists rtl gl gl_check layout layout_rules layout_plot convert test tests signoff \
-  crossings mismatch clean
+.PHONY: all views netlists rtl gl gl_check layout extract layout_rules layout_plot convert test tests \
+  signoff crossings mismatch clean
 all: views convert
 
 views: netlists rtl gl
 
-netlists: $(addprefix $(NET)/,$(addsuffix .spice,$(LEAVES))) $(NET)/mdac_core.spice
+netlists: $(addprefix $(NET)/,$(addsuffix .spice,$(LEAVES))) $(NET)/mdac_core.spice \
+  $(NET)/mdac_core_est.spice
 
 # the three regular schematics are typed out from their tables
 $(GENERATED) &: xschem/typeout.tcl
@@ -29,6 +30,13 @@ $(NET)/%.spice: xschem/%.sch
 # the drawn block's schematic netlist: its three leaves and the hand-written level above
 $(NET)/mdac_core.spice: $(NET)/ota.spice $(NET)/cap_array.spice $(NET)/mdac_sw.spice spice/mdac_core.spice
 	cat $^ > $@
+
+# the same with the estimated wire loads inside subcircuit mdac_core, for the converter's
+# runs on the schematic (signoff/adc.toml)
+$(NET)/mdac_core_est.spice: $(NET)/mdac_core.spice spice/mdac_core_wires.spice
+	awk '/^\.ends mdac_core/ { while ((getline l < "spice/mdac_core_wires.spice") > 0) print l } { print }' \
+	  $< > $@
+	@test $$(grep -c '^Cwire_' $@) -eq 16 || (echo "$@: the 16 wire loads are not in"; exit 1)
 
 rtl: build/rtl/tolvern_seq.vvp
 
@@ -72,6 +80,15 @@ $(LAY)/mdac_core.gds: $(addprefix layout/,$(addsuffix .tcl,$(LAYOUT_CELLS)))
 	  $(MAGIC) layout/$$c.tcl < /dev/null > $(LAY)/$$c.log 2>&1 || { tail -20 $(LAY)/$$c.log; exit 1; }; \
 	  test -s $(LAY)/$$c.mag || { echo "layout/$$c.tcl wrote no $(LAY)/$$c.mag"; exit 1; }; done
 
+# the drawn core's extraction (signoff extract: Magic, matched against the schematic) with
+# each transistor's fingers merged back into one device; the netlist that the sign-off
+# simulates (the extracted key in signoff/*.toml)
+extract: build/extracted/mdac_core_merged.spice
+
+build/extracted/mdac_core_merged.spice: $(LAY)/mdac_core.gds $(NET)/mdac_core.spice layout/merge_fingers.tcl
+	signoff extract layout/extract.toml mdac_core
+	tclsh layout/merge_fingers.tcl build/extracted/mdac_core.spice $@
+
 # the project's own layout rules (LU.b, wide-metal spacing) on the drawn core: prints each
 # rule's violations (a failed run fails)
 layout_rules: layout
@@ -92,7 +109,7 @@ tests:
 # the cores this process may use; nproc alone would follow OMP_NUM_THREADS (set to 1 for
 # ngspice's OpenMP in many set-ups) and run the benches one at a time
 JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
-signoff: views layout
+signoff: views layout extract
 	@for c in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$c"; signoff run -j $(JOBS) $$c || exit 1; done
 

@@ -136,17 +136,17 @@ otherwise); "crossings" and "mismatch" are the runs recorded in ``doc/crossings.
    * - R16
      - The capacitor array has 12 units at an edge and 4 inside: 0.05 to 0.2 % of systematic ratio error from the perimeter term.
      - high
-     - Not yet: a full dummy ring with equal edge exposure for each capacitor and shielded summing-node wires come with the drawn core (signoff/pending: mdac_core_layout).
-     - mdac_gain_drawn on the extracted core (not built yet).
-     - not built
-     - -
+     - A full ring of 20 dummy units around the 4 x 4 active core; each capacitor's two units point-symmetric about the centre and each summing node's four units in one class of core position (equal edge exposure); summing-node wires on TopMetal2 over the units' own plates, a VSS Metal3 line between the summing and OUT sides of the switches; the idle switches' own OUT-to-summing-node coupling (0.61 fF, -0.24 % gain) cancelled by two off switches drawn alike (layout/cap_array.tcl, layout/mdac_sw.tcl).
+     - mdac_gain_drawn on the extracted core at three corners, each set's gain printed; the summing-node-to-OUT capacitance from the extraction (benches/sum_out_cap.tcl).
+     - met: 0.0142 % at tt on the merged extraction (gain_a 2.0003, gain_b 1.9998); Magic's unmerged extraction 0.0176 / 0.0090 / 0.0383 % (tt / ss_cold / ff_hot); summing node to OUT 0.63 fF per idle switch and its cancelling twin, 0.06 fF from the array's top plates
+     - signoff run signoff/mdac_core.toml and signoff sim, 2026-12-25, working tree of the drawn core
    * - R17
      - The OTA's common-mode sense resistors are 1.9 mm rppd bars.
      - low
-     - Not yet: rhigh with its bends stated comes with the drawn core (signoff/pending: mdac_core_layout).
-     - loop at three corners after the change; LVS of the drawn core (not built yet).
-     - not built
-     - -
+     - rhigh w 0.5 um, l 25.5 um, 12 bends (13 fingers, 1.004 MOhm) in a 12.3 x 26.8 um column; LVS of the drawn OTA and core.
+     - loop at three corners on the schematic after the change, and on the extraction; LVS of the drawn core.
+     - met on the schematic: loop_pm 87.65 / 66.51 / 82.92 deg, cm_loop_pm 73.64 / 68.74 / 71.29 deg (tt / ss_cold / ff_hot, with the estimated wire loads); LVS of the core passes; on the extraction see the README
+     - signoff sim loop, 2026-12-25; signoff run signoff/mdac_core.toml
    * - R18
      - dc_codes converts code centres only, so a transition moved by up to 1.5 LSB still passes.
      - medium

@@ -492,3 +492,69 @@ held-residue sources (an integrator on 1e9 F, still at every ac frequency, limit
   start, while signoff copies the leaf cells once at the batch's start, and the top level
   changed (clkgen and swdrv got a port) during the batch. The bench failed those samples
   with no figure, as it must; no one edits spice/ while a batch runs.
+
+## Drawn MDAC core (layout/)
+
+Runs of 2026-12-25 (`signoff run --only drc,lvs`, `signoff extract`, `signoff sim` on the
+extraction, one bench at one corner unless stated).
+
+### OTA
+- **rhigh snake broken at its ends.** The kit's Magic generator left a 0.13 um gap between
+  the body and each end contact: the device extracted with both ends on one net and
+  l = 0.67 mm. Fix: poly fill in the resistor's own cell, flattened before the GDS (the
+  salicide block otherwise touched the top contact, Rhi.d/Sal.e).
+- **Resistors not recognised by LVS.** Magic writes rhigh and rppd without EXTBlock (111/0)
+  and rhigh without nSD (7/0). Fix: each resistor is a generated cell of its own, KLayout
+  copies its pSD shape to those layers, and the cell is read back read-only (ota_rcm,
+  ota_rz).
+- **A second generated cell of the same parameters drawn displaced**, and **paint in the
+  wrong cell** (`cellname list self` returns the last generated cell in batch). Fix: a tag
+  parameter per resistor and capacitor, and explicit cell names.
+- **First DRC**: V1.c (Metal1 straps 0.2 um tall; now 0.21 um), V1.b (diode vias beside the
+  generator's vias; now Metal1 bridges), M1.d (gate pads of the short devices; Metal1
+  added), M2.b at the INN via (moved), M3.d (OUT buses short of the column vias; extended).
+  **First LVS**: MB's source had no via to TAIL; added.
+
+### Capacitor array and switches
+- **nBuLay errors (NBL.e, 38) in mdac_sw.** Magic's `ntap` type turns an N-well holding it
+  into nBuLay, and `ptap` is an isolated-substrate tie. Fix: nsd/nsc and psd/psc ties, as the
+  kit's guard rings have them.
+- **LVS short B_DP to B_DN_N**: two controls' pin risers shared one x; now a column each.
+- **DRC in mdac_sw** (M2.d x76, Metal4/5 end caps, M4.b): gate pads too small and bus vias
+  beyond the track ends. Fix: larger pads, tracks to the edge. **TV1.d x20 in cap_array**:
+  TopMetal1 around the dummies' TopVia1 0.40 um; the via moved inward.
+- **Cs/Cf skew of 0.07 fF (0.028 %)**: summing lines crossed some units fully and others
+  halfway, and bottom-plate Metal4 ran under summing lines. Fix: lines cross every unit
+  fully, Metal4 at the column centre; 0.006 fF or less. **Coupling to the other set's bottom
+  plates** (0.06 to 0.40 fF in trial placements): set A and set B in separate columns, the
+  channels between them widened to 3.4 um with TopMetal1 VSS lines, a VSS strip and a wider
+  Metal5 shield under the foot. **TBN to BSAP 0.21 fF in mdac_sw**: a VSS Metal3 line
+  between the summing and OUT sides; 0.046 fF.
+- **The drawn core missed its gain row: 0.470 % at tt** (gain_a 1.9954, gain_b 1.9906, row
+  mdac_gain_drawn at most 0.1 %). Cause: the wiring capacitance across the unity-gain idle
+  switches, SUMP-OUTP 0.606 fF and SUMN-OUTN 0.627 fF, extra feedback capacitance that the
+  schematic's transistors do not have; with those caps (and four of 0.05 fF in all) taken
+  out of the extracted netlist by hand the same bench gave 0.028 %. Fix: two transmission
+  gates held off, the idle switch's size, from OUTN to SUMP and from OUTP to SUMN, drawn as
+  the idle switches (mirrored beside them, the same contact coverage and OUT line length):
+  SUMP-OUTP 0.6294 against SUMP-OUTN 0.6316 fF, SUMN-OUTN 0.6292 against SUMN-OUTP 0.6104 fF;
+  0.0176 / 0.0090 / 0.0383 % at tt / ss_cold / ff_hot on Magic's extraction. A first cut of
+  the copies differed by 0.026 and 0.043 fF (each joined a different OUT bus slot); all four
+  OUT lines now reach the top slot.
+
+### Core and extraction
+- **Paint of the top cell went into mdac_sw.** Reading a cell's pins with `load` makes that
+  cell the one painted; the VDD pin was read after placement. Fix: every pin is read before
+  placement, and the script says so. A path given to `save` became the cell's name; the cell
+  is saved from its folder, the GDS written from the project's root.
+- **Magic's extraction splits every finger into a device** (459 MOS against the schematic's
+  133, with the four off switches 137): about 40 % more PSP devices in a converter run than
+  the schematic, against the budget of 20 % more time. Fix: layout/merge_fingers.tcl merges
+  fingers of one model, gate, bulk and length between the same two nets (w, ng, areas and
+  perimeters added) into 134 devices; every extracted capacitor stays. The configurations
+  simulate that netlist (`extracted`).
+- **The loop bench's operating points failed at ss_cold on the split extraction** (dynamic
+  and true gmin stepping and source stepping failed; the run passed its 3 minutes). With
+  the extracted OTA alone in the schematic, source stepping still converged; with the
+  fingers merged the bench ran through at ss_cold in 2.4 min (loop_pm 60.84 deg, cm 64.00
+  deg). The bench's limit is now 6 minutes.
