@@ -56,6 +56,7 @@ if {![info exists ::cap_array_inner]} {
     exit 0
 }
 
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 set out [file join [pwd] build layout]
 file mkdir $out
 cd $out
@@ -79,23 +80,6 @@ proc cy {r} { global ZB HPL P; return [expr {$ZB + $HPL + $r*$P}] }
 set W   [expr {[cx 5] + $HPL + $MX}]
 set H [expr {[cy 5] + $HPL + $MX}]
 
-proc f {v} { return [format %.3f $v] }
-proc R {layer x1 y1 x2 y2} {
-    box values [f $x1]um [f $y1]um [f $x2]um [f $y2]um
-    paint $layer
-}
-proc E {layer x1 y1 x2 y2} {
-    box values [f $x1]um [f $y1]um [f $x2]um [f $y2]um
-    erase $layer
-}
-# a pin: the metal piece and a port label on it
-proc pin {name layer x1 y1 x2 y2} {
-    R $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
 
 # ---------------------------------------------------------------- units
 cellname rename "(UNNAMED)" cap_array

@@ -34,20 +34,7 @@ if {![info exists ::mdac_core_inner]} {
 drc off
 addpath build/layout
 
-proc f {v} { return [format %.3f $v] }
-proc R {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box values [f $x1]um [f $y1]um [f $x2]um [f $y2]um
-    paint $layer
-}
-proc port_label {name layer x1 y1 x2 y2} {
-    R $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # A pin of a drawn cell: its label's rectangle and layer, read from the cell itself, so that
 # this level follows the cells' scripts.
@@ -149,16 +136,16 @@ R via1 [expr {$sp1 + 0.9}] -3.1 [expr {$sp1 + 1.1}] -2.9
 
 # ---------------------------------------------------------------- ports
 foreach port {VCMO IBIAS PH_A PH_A_N PH_B PH_B_N CMS CMC OTA_INP OTA_INN} {
-    port_label $port {*}[dict get $ota_pins $port]
+    pin $port {*}[dict get $ota_pins $port]
 }
 foreach port [dict keys $sw_pins] {
     if {$port in {OUTP OUTN}} { continue }
-    port_label $port {*}[dict get $sw_pins $port]
+    pin $port {*}[dict get $sw_pins $port]
 }
-port_label OUTP metal3 100.0 $outp_y 101.0 [expr {$outp_y + 1.0}]
-port_label OUTN metal3 100.0 $bot 101.0 [expr {$bot + 1.0}]
-port_label VDD metal2 68.0 $vy1 70.0 $vy2
-port_label VSS metal2 30.0 -4.0 32.0 -2.0
+pin OUTP metal3 100.0 $outp_y 101.0 [expr {$outp_y + 1.0}]
+pin OUTN metal3 100.0 $bot 101.0 [expr {$bot + 1.0}]
+pin VDD metal2 68.0 $vy1 70.0 $vy2
+pin VSS metal2 30.0 -4.0 32.0 -2.0
 
 # ---------------------------------------------------------------- write
 select clear

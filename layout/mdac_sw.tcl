@@ -45,24 +45,11 @@ if {![info exists ::mdac_sw_inner]} {
     exit 0
 }
 
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 set out [file join [pwd] build layout]
 file mkdir $out
 cd $out
 
-proc f {v} { return [format %.3f $v] }
-proc R {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box values [f $x1]um [f $y1]um [f $x2]um [f $y2]um
-    paint $layer
-}
-proc pin {name layer x1 y1 x2 y2} {
-    R $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
 
 # ---------------------------------------------------------------- bands (um)
 # band-local y: 0 at the VSS rail's centre line, HB at the VDD rail's
