@@ -10,10 +10,14 @@
 * cm_pm_deg, with ugf_mhz (lowest crossover) and loop_gain_db (lowest at 1 Hz); iota_ua.
 
 .param vcmv=0.6 vrefpv=0.9 vrefnv=0.3
-* bench-only DC paths (Design review of the Tolvern plan, R8): 1 GOhm beside each capacitor,
-* in their ratio (Cs = Cf), corner 0.64 kHz, far below any crossover; the operating point is
-* checked within 10 mV of VCMO and the held residue in every state
-.param rdc=1g
+* bench-only DC paths (Design review of the Tolvern plan, R8): 100 MOhm beside each
+* capacitor, in their ratio (Cs = Cf), corner 6.4 kHz, far below any crossover (10 MHz and
+* up); the operating point is checked within 10 mV of VCMO and the held residue in every
+* state. With 1 GOhm the off switches' leakage at ff_hot (since the idle switches have off
+* twins from OUT to the other side's summing node) outweighed these paths and the held
+* residues' operating points came out wrong, up to 1.1 V from 0.6 (doc/failures.md, MDAC
+* benches); 10 MOhm made more operating points fall back to transient ones.
+.param rdc=100meg
 .csparam nstates=16 loop_fstart=1 loop_fstop=10e9 loop_ppd=20 loop_oktol=10e-3
 
 * supply, references, VCM from the converter's resistive reference, bias (as in mdac_gain)
@@ -125,14 +129,15 @@ Ibn 0 sumn dc 0 ac 0
 Vbc cmc cms dc 0 ac 0
 Ibc 0 cms dc 0 ac 0
 
-* bench-only DC paths (1 GOhm, Cs = Cf) and the held residue's sources
+* bench-only DC paths (rdc, Cs = Cf) and the held residue's sources
 Rfp sump outp {rdc}
 Rfn sumn outn {rdc}
 * DC servo of the held residue (bench only): the switches' off paths to the summing nodes
-* leak against the 1 GOhm paths when hot (vod 0.5825 V for 0.6 V at ff 85 C 1.08 V; 2.2 mV
-* off with 100 MOhm: a conductance, not the OTA's gain), so an integrator moves both residue
-* sources until the output difference is vres, by at most about 0.1 V (beyond that the
-* operating-point check still fails); 1e9 F holds its node still at every ac frequency
+* leak against the DC paths when hot (vod 0.5825 V for 0.6 V at ff 85 C 1.08 V with 1 GOhm
+* before the off twins; 2.2 mV off with 100 MOhm: a conductance, not the OTA's gain), so an
+* integrator moves both residue sources until the output difference is vres, by at most
+* about 0.1 V (beyond that the operating-point check still fails); 1e9 F holds its node
+* still at every ac frequency
 Bsv 0 sv i=1e-6*(v(vres) - v(outp,outn))
 Csv sv 0 1e9
 Rsv sv 0 1e12

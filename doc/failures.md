@@ -143,7 +143,9 @@ them (bench, corner, schematic unless said).
   vdd'). With LAT = PH_B_N, comparator_levels: levels +-149.75 / +150.75, -150.25 /
   +-149.75 mV, level zero within 0.25 mV, t_decide 0.83 / 1.49 / 0.63 ns (tt / ss_cold /
   ff_hot).
-- **One offset sample still stops (design review R12; open).** In the CI run of 6a00a12,
+- **One offset sample still stops (design review R12; open).** In the CI run of c67ab6b
+  (the idle switches' off twins added) sample 14 ran (0.01987 LSB) and sample 9 stopped in
+  the same way, at 11.0 us, the first step after a rising CLK edge. Before: In the CI run of 6a00a12,
   offset sample 14 (tt) stopped on 'timestep too small' at 2.2 us exactly: the last accepted
   point is the rising CLK edge at the start of cycle 2 of the first conversion, after steps
   of 10 ns with the circuit quiet (no node moving by more than 2 mV a step, none beyond
@@ -375,6 +377,18 @@ run with 100 MOhm DC paths in place of 1 GOhm left 2.2 mV, an eighth: the off sw
 (about 30 GOhm) against the bench's paths, not the OTA. Fix (bench): a DC servo on the
 held-residue sources (an integrator on 1e9 F, still at every ac frequency, limited to about
 0.1 V); the 1 GOhm paths and the 10 mV check stay (design review R8).
+
+### Loop bench: held residues wrong at ff_hot after the idle switches' off twins
+- What failed: in the CI run of c67ab6b the loop bench at ff_hot printed no worst margin:
+  the held residues' operating points came out up to 1.1 V from 0.6 V (amp_a_pos_vod
+  -0.547 V, hold_a_x_pos_vod -1.138 V), with singular-matrix warnings at the Miller nodes.
+- Cause: the off twins of the idle switches (from OUT to the other side's summing node)
+  leak at ff, 85 C against the bench's 1 GOhm DC paths; with the four twins removed from the
+  same run's netlist the bench gave 82.92 / 71.29 deg as before.
+- Fix: the DC paths 100 MOhm (corner 6.4 kHz, far below the crossovers): 87.30 / 65.66 /
+  82.60 deg and 73.58 / 68.67 / 71.22 deg at tt / ss_cold / ff_hot on the schematic
+  (signoff sim, 2026-12-25). 10 MOhm made more operating points fall back to transient ones
+  (the held residue 0.567 V at ss_cold).
 
 ## Gate-level sequencer and power bench
 
