@@ -103,15 +103,15 @@ otherwise); "crossings" and "mismatch" are the runs recorded in ``doc/crossings.
      - medium
      - 25 % headroom; each bench's measured CPU time at ss_cold in the README; the benches and faults at most 12,000 CPU-s.
      - README table of CPU-s at ss_cold; CI wall time from .ci/run.
-     - met: CI took 21.9 min and 8,433 CPU-s (.ci/run, 8 cores), within 30 min and 12,000 CPU-s, after the power deck started from the operating point at reltol 1e-3 (479 CPU-s in that run against 24 min of wall time before); before, 36.5 min and 8,925 CPU-s (CI of 6a00a12) and 57.5 min and 15,622 CPU-s (CI of 3995e79)
-     - CI of commit b798c06
+     - met: CI took 19.8 min and 6,975 CPU-s (.ci/run, 8 cores; with the drawn core's sign-off), within 30 min and 12,000 CPU-s; 21.9 min and 8,433 CPU-s after the power deck started from the operating point at reltol 1e-3 (CI of b798c06); before, 36.5 min and 8,925 CPU-s (CI of 6a00a12) and 57.5 min and 15,622 CPU-s (CI of 3995e79)
+     - CI of commits feccc78 and b798c06
    * - R12
      - The whole-converter transient costs about 85 CPU-s a conversion at tt and stops on 'timestep too small' for inputs away from the code centres (6 of 9 runs over three corners).
      - high
      - The stops fell where a slow edge was squared by a high-gain stage inside one long time step: the comparators' own latch-clock delay (RC-loaded inverters). The comparators now redistribute on PH_B_N and fire on PH_A, with no delay of their own, and the configuration sets xtrtol 7 again (about half the Newton iterations). Before that, a tail bleeder in the comparator (the tail node floated in reset) and the bridges of the switch drivers confined by CK; the offset read from the residue in one run of three conversions. One offset sample still stops, at a clock edge in a quiet stretch, cause open (doc/failures.md).
      - dc_edges at three corners with no run stopping; CPU-s a conversion by rusage (doc/failures.md); the offset bench at three conversions a sample; CI wall time.
-     - dc_codes 0 / 0 / 0 (tt / ss_cold / ff_hot) and dc_edges at the three corners with no stop; the two-conversion run at the four crossings with no stop; 19 of 20 offset samples, sample 14 stopped at 2.2 us in both CI runs (offset row open after three recorded attempts; -0.02848 LSB with a 2 ns step limit, outside CI); dc_codes 151,660 Newton iterations at tt against 316,500 with trtol 1, 773 CPU-s in CI (77.3 a conversion on the loaded machine; aim 40, open)
-     - CI of commits 6a00a12 and b798c06; design: dc_edges and crossings on the circuit of 6a00a12, 2026-12-25
+     - dc_codes 0 / 0 / 0 (tt / ss_cold / ff_hot) and dc_edges at the three corners with no stop; the two-conversion run at the four crossings with no stop; 19 of 20 offset samples, sample 14 stopped at 2.2 us in the CI runs of 6a00a12 and b798c06 and sample 9 at 11.0 us in those of c67ab6b and feccc78, each in the first step after a rising CLK edge (offset row open after three recorded attempts; sample 14 -0.02848 LSB with a 2 ns step limit, outside CI); dc_codes 151,825 Newton iterations at tt against 316,500 with trtol 1, 596 CPU-s in the CI of feccc78 (59.6 a conversion; aim 40, open)
+     - CI of commits 6a00a12, b798c06 and feccc78; design: dc_edges and crossings on the circuit of 6a00a12, 2026-12-25
    * - R13
      - mdac_gain and loop fed the OTA an ideal 10 uA at every corner, where the bias block gives 6.9 uA at ss_cold and 15.2 uA at ff_hot.
      - high
@@ -138,15 +138,15 @@ otherwise); "crossings" and "mismatch" are the runs recorded in ``doc/crossings.
      - high
      - A full ring of 20 dummy units around the 4 x 4 active core; each capacitor's two units point-symmetric about the centre and each summing node's four units in one class of core position (equal edge exposure); summing-node wires on TopMetal2 over the units' own plates, a VSS Metal3 line between the summing and OUT sides of the switches; the idle switches' own OUT-to-summing-node coupling (0.61 fF, -0.24 % gain) cancelled by two off switches drawn alike (layout/cap_array.tcl, layout/mdac_sw.tcl).
      - mdac_gain_drawn on the extracted core at three corners, each set's gain printed; the summing-node-to-OUT capacitance from the extraction (benches/sum_out_cap.tcl).
-     - met: 0.0142 % at tt on the merged extraction (gain_a 2.0003, gain_b 1.9998); Magic's unmerged extraction 0.0176 / 0.0090 / 0.0383 % (tt / ss_cold / ff_hot); summing node to OUT 0.63 fF per idle switch and its cancelling twin, 0.06 fF from the array's top plates
-     - signoff run signoff/mdac_core.toml and signoff sim, 2026-12-25, working tree of the drawn core
+     - met: 0.01421 / 0.00641 / 0.03417 % (tt / ss_cold / ff_hot) on the merged extraction; summing node to OUT 0.63 fF per idle switch and its cancelling twin, 0.06 fF from the array's top plates (cpar_sum_out_ff 2.56 fF in all)
+     - CI of commit feccc78 (signoff run signoff/mdac_core.toml)
    * - R17
      - The OTA's common-mode sense resistors are 1.9 mm rppd bars.
      - low
      - rhigh w 0.5 um, l 25.5 um, 12 bends (13 fingers, 1.004 MOhm) in a 12.3 x 26.8 um column; LVS of the drawn OTA and core.
      - loop at three corners on the schematic after the change, and on the extraction; LVS of the drawn core.
-     - met on the schematic: loop_pm 87.65 / 66.51 / 82.92 deg, cm_loop_pm 73.64 / 68.74 / 71.29 deg (tt / ss_cold / ff_hot, with the estimated wire loads); LVS of the core passes; on the extraction see the README
-     - signoff sim loop, 2026-12-25; signoff run signoff/mdac_core.toml
+     - met on the schematic: loop_pm 87.30 / 65.66 / 82.60 deg, cm_loop_pm 73.58 / 68.67 / 71.22 deg (tt / ss_cold / ff_hot, estimated wire loads, the idle switches' off twins, DC paths of 100 MOhm); LVS of the core passes; on the merged extraction 60.84 / 64.00 deg at ss_cold, met at tt, no figure at ff_hot (signoff/pending, mdac_core_in_converter)
+     - CI of commit feccc78; signoff sim loop on the extraction, 2026-12-25
    * - R18
      - dc_codes converts code centres only, so a transition moved by up to 1.5 LSB still passes.
      - medium

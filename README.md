@@ -34,34 +34,39 @@ first cycle, so that the OTA's offset of the first cycle cancels against the oth
 
 ## Results
 
-From the CI run of commit b798c06 (`.ci/run` on a clean clone, 2026-12-25, 8 cores),
-schematic: the xschem leaf cells with the kit's junction areas and estimated wire loads; no
-block is drawn yet, and the model, the logic bench and the flow are not built
-(signoff/pending). Row figures are signoff's; "design" rows have no locked limit and come
-from `signoff sim` runs of one bench at one corner on the same circuit ("sim").
+From the CI run of commit feccc78 (`.ci/run` on a clean clone, 2026-12-25, 8 cores). The
+converter's rows are on the schematic: the xschem leaf cells with the kit's junction areas,
+and for the MDAC core its schematic with estimated wire loads (the drawn core is not yet in
+the converter's runs: signoff/pending, mdac_core_in_converter). The row mdac_gain_drawn is
+on the drawn core's extraction ("layout"). The model, the logic bench and the flow are not
+built (signoff/pending). Row figures are signoff's; "design" rows have no locked limit and
+come from `signoff sim` runs of one bench at one corner ("sim").
 
 | row or figure | limit | tt | ss_cold | ff_hot | run | status |
 |---|---|---|---|---|---|---|
-| convert_tt, dc_codes: worst code error over ten DC inputs (max_err_lsb) | <= 1 LSB | 0 | 0 | 0 | CI, dc_codes | met |
-| offset: worst of 20 mismatch samples (offset_abs_lsb) | <= 0.5 LSB | 0.11771 over 19 samples (sample 17); sample 14 stopped (-0.02848 with a 2 ns step limit, outside CI) | - | - | CI, offset | open (pending): one sample has no figure in CI |
-| power while converting (power_mw) | <= 1.6 mW | 0.2548 | - | - | CI, power | met |
-| mdac_gain: gain error, worst set and reading (gain_err_pct) | <= 0.1 % | 0.00825 | 0.01136 | 0.05391 | CI, mdac_gain | met |
-| loop_pm: amplify-phase and idle loops (dm_pm_deg) | >= 60 deg | 85.79 | 65.36 | 80.59 | CI, loop | met |
-| cm_loop_pm: CMFB loop (cm_pm_deg) | >= 45 deg | 67.43 | 57.40 | 65.55 | CI, loop | met |
-| bias_startup: settling after the supply ramps (settle_us) | <= 10 us | 0.061 | 0.303 | 0 | CI, startup | met |
-| design: OTA DC gain over +-0.32 V a side (gain_db_min) | budget >= 80 dB | 86.92 | 86.91 | 83.66 | sim, ota_gain (2026-12-24) | met (80.47 at ff, 85 C, 1.08 V: doc/crossings.md) |
+| convert_tt, dc_codes: worst code error over ten DC inputs (max_err_lsb) | <= 1 LSB | 0 | 0 | 0 | CI, dc_codes, schematic | met |
+| offset: worst of 20 mismatch samples (offset_abs_lsb) | <= 0.5 LSB | 0.13156 over 19 samples (sample 17); sample 9 stopped | - | - | CI, offset, schematic | open (pending): one sample has no figure in CI |
+| power while converting (power_mw) | <= 1.6 mW | 0.2548 | - | - | CI, power, schematic | met |
+| mdac_gain: gain error, worst set and reading (gain_err_pct) | <= 0.1 % | 0.00835 | 0.01114 | 0.05403 | CI, mdac_gain, schematic | met |
+| mdac_gain_drawn: the same on the drawn core | <= 0.1 % | 0.01421 | 0.00641 | 0.03417 | CI, signoff/mdac_core.toml, layout | met |
+| loop_pm: amplify-phase and idle loops (dm_pm_deg) | >= 60 deg | 87.30 | 65.66 | 82.60 | CI, loop, schematic | met |
+| cm_loop_pm: CMFB loop (cm_pm_deg) | >= 45 deg | 73.58 | 68.67 | 71.22 | CI, loop, schematic | met |
+| bias_startup: settling after the supply ramps (settle_us) | <= 10 us | 0.061 | 0.302 | 0 | CI, startup, schematic | met |
+| design: OTA DC gain over +-0.32 V a side (gain_db_min) | budget >= 80 dB | 86.97 | 87.04 | 83.57 | sim, ota_gain, 2026-12-25, the OTA with rhigh | met (80.47 at ff, 85 C, 1.08 V before rhigh: doc/crossings.md) |
 | design: comparator levels, level zero (mV) | budget: error <= 50 mV; 0 +- 10 mV | +-149.75, 0.25 | +150.75 / -150.25, -0.25 | +-149.75, 0.25 | sim, comparator_levels, 2026-12-24 23:54 UTC, circuit of 6a00a12 | met |
 | design: dc_edges, worst code error and largest transition shift | shift explained above 0.25 LSB | 0, 0.163 LSB | 0, 0.157 LSB | 1, 0.327 LSB | sim, dc_edges, 2026-12-25, circuit of 6a00a12 | no run stops; the ff_hot shift is a gain error of 0.17 % (doc/failures.md) |
 | model_agreement, no_missing_codes, sndr, logic_bench, logic_reset, flow rows | | | | | | not built |
 
-Both planted faults were caught in that run (bias_no_startup by bias_startup,
-crossed_sampling_straight by mdac_gain). The dc_codes, offset, mdac_gain, loop and startup
-figures equal those of the CI run of commit 6a00a12 (the same circuit); power there was
-0.2547 mW from a deck that ramped the supply from zero at reltol 1e-4, here 0.254751 mW from
-the operating point at reltol 1e-3 (doc/failures.md, power bench). The loop and startup
-figures equal those of the CI run of commit 3995e79. mdac_gain moved from 0.00872 / 0.01193
-/ 0.05541 % there: its bench drives its switches through XSPICE gates, so the
-configuration's xtrtol 7 reaches it too (trtol 7 in place of 1).
+All three planted faults were caught in that run (bias_no_startup by bias_startup,
+crossed_sampling_straight by mdac_gain, cf_unit_on_cs_plate by LVS of the drawn core), and
+`signoff run signoff/mdac_core.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the gain row
+at three corners; each set's gain on the extraction 2.00028 / 1.99981 at tt, 2.00013 /
+2.00011 at ss_cold, 2.00068 / 1.99984 at ff_hot). Since the CI run of b798c06 the circuit
+changed in three places, and its figures with it: the OTA's common-mode sense resistors are
+rhigh (the loop margins 0.3 to 11 deg higher than in that run), the switches have the idle switches' off twins
+(which at ff_hot needed the loop bench's DC paths at 100 MOhm instead of 1 GOhm), and the
+capacitor array has its dummy ring (no electrical change on the schematic). The offset
+bench's one stopping sample moved with them from 14 to 9.
 
 The crossings of the specification's ranges and the mismatch of the gain and the comparator
 levels are in doc/crossings.md (`make crossings`, `make mismatch`, outside CI); the design
@@ -140,17 +145,19 @@ runs `make test` with an empty HOME and prints `signoff/pending`.
 
 ## Bench run times
 
-The CI run of b798c06 (8 cores, empty HOME): `.ci/run` took 21.9 min wall and 8,433 CPU-s
+The CI run of feccc78 (8 cores, empty HOME): `.ci/run` took 19.8 min wall and 6,975 CPU-s
 (`/usr/bin/time`), within CI's aim of 30 min and the budget of 12,000 CPU-s for the benches
-and faults (on a 2-core machine about 70 min). Of it (ngspice's analysis time): dc_codes
-773 CPU-s at tt, 699 at ss_cold and 818 at ff_hot (77.3, 69.9 and 81.8 a conversion, against
-the aim of 40: the pending row run_time); the offset bench 225 to 260 CPU-s a sample (three
-conversions), 19 samples and one that stopped after 46 s; the power bench 479 CPU-s (4.95
-us from the operating point at reltol 1e-3; it ran 24 min of wall time in CI before, from a
-supply ramp at 1e-4); the two faults 59 s. CPU-s a bench at ss_cold from `signoff sim` on a
-shared 8-core machine (working tree of 2026-12-24): mdac_gain 97, loop 118, ota_gain 2.4,
-startup 78. The table of CPU-s against each change is in doc/failures.md (Whole converter).
-Earlier CI runs: 6a00a12, 36.5 min and 8,925 CPU-s; 1f15e79, 37.5 min and 9,639 CPU-s.
+and faults (on a 2-core machine about 60 min). Of it (ngspice's analysis time): dc_codes
+596 CPU-s at tt, 549 at ss_cold and 615 at ff_hot (59.6, 54.9 and 61.5 a conversion, against
+the aim of 40: the pending row run_time; the same 151,825 Newton iterations at tt as the
+circuit of b798c06 took 773 CPU-s, so the machine's time an iteration varied again); the
+offset bench 188 to 194 CPU-s a sample (three conversions), 19 samples and one that
+stopped; the power bench 440 CPU-s (4.95 us from the operating point at reltol 1e-3); the
+drawn core's sign-off (DRC, LVS, extraction, three gain runs, its fault) about 100 s; the
+three faults 75 s. CPU-s a bench at ss_cold from `signoff sim` on a shared 8-core machine
+(working tree of 2026-12-24): mdac_gain 97, loop 118, ota_gain 2.4, startup 78. The table of
+CPU-s against each change is in doc/failures.md (Whole converter). Earlier CI runs: b798c06,
+21.9 min and 8,433 CPU-s; 6a00a12, 36.5 min and 8,925 CPU-s.
 
 ## Layout of the repository
 

@@ -212,6 +212,8 @@ them (bench, corner, schematic unless said).
 | commit 6a00a12, xtrtol 7, in CI (8 runs at once) | dc_codes ss_cold / ff_hot | 632 / 728 | 63.2 / 72.8 | 140,173 / 158,397 |
 | commit 6a00a12, xtrtol 7, no other run of the project on the machine | dc_codes tt | 859 | 85.9 | 151,660 |
 | commit b798c06 (the same circuit), in CI (8 runs at once) | dc_codes tt / ss_cold / ff_hot | 773 / 699 / 818 | 77.3 / 69.9 / 81.8 | 151,660 / 140,173 / 158,397 |
+| commit feccc78 (rhigh, the idle switches' off twins), in CI (8 runs at once) | dc_codes tt / ss_cold / ff_hot | 596 / 549 / 615 | 59.6 / 54.9 / 61.5 | 151,825 / 140,406 / 158,441 |
+| the drawn core's merged extraction in place of its schematic, signoff sim (3 runs at once) | dc_codes tt / ff_hot | 569 / 582 | 56.9 / 58.2 | 146,584 / 150,434 |
 
   xtrtol 7 is the one large lever: with the comparators' delay chain gone (above) the
   converter runs take it without stopping, and a ten-conversion run needs 2.09 times fewer
@@ -567,6 +569,18 @@ extraction, one bench at one corner unless stated).
   fingers of one model, gate, bulk and length between the same two nets (w, ng, areas and
   perimeters added) into 134 devices; every extracted capacitor stays. The configurations
   simulate that netlist (`extracted`).
+- **The converter on the extraction stopped at ss_cold (open).** dc_codes on the merged
+  extraction (signoff sim, 2026-12-25) gave 0 LSB at tt and 1 LSB at ff_hot (code 508's
+  centre read 509) and stopped at ss_cold on 'timestep too small' at 28.8107 us, 10.7 ns
+  after a falling CLK edge. Read node by node (every node saved from 28.6 us, the same stop):
+  in the last three steps (0.4 to 0.6 ns each) the clock generator's B-side edge was
+  squared mid-swing: the NOR output BER from 0.38 to 0.68 V, its RC node BERC from 0.22 to
+  0.55 V, the buf_4 of PH_Be with its inner node from 1.08 to 0.54 V and the buf_1 after
+  BERC beginning to switch. This is the mechanism of the comparators' delay chain (above):
+  a slow edge squared by a high-gain stage inside one long step, here in the clock
+  generator's RC delays, which until now had stopped no recorded run. Not mended: the
+  converter's rows keep the core's schematic (signoff/pending, mdac_core_in_converter); the
+  mend is a clock generator without slow RC edges.
 - **The loop bench's operating points failed at ss_cold on the split extraction** (dynamic
   and true gmin stepping and source stepping failed; the run passed its 3 minutes). With
   the extracted OTA alone in the schematic, source stepping still converged; with the
