@@ -82,10 +82,13 @@ runs stopped on 'timestep too small' where a slow edge, the comparators' own lat
 delay, was squared by an inverter inside one long time step. The comparators now take their
 latch clock from the clock generator, and the converter runs take xtrtol 7 again: about
 half the Newton iterations of before, and no stop in dc_codes and dc_edges at three corners,
-the two-conversion runs at the four crossings, or 19 of the 20 offset samples. One offset
-sample (14) still stops, in a quiet stretch at a clock edge, inside the kit's MOS model's
-evaluation (a NaN); three recorded attempts found no cause in the circuit or the deck to
-remove (doc/failures.md), so the offset row stays on the pending list.
+the two-conversion runs at the four crossings (circuit of 6a00a12), or 19 of the 20 offset
+samples. One offset sample still stops in the first step after a rising clock edge (sample
+9 since the idle switches' off twins, sample 14 before), a NaN in the solution whose source
+three recorded attempts did not find (doc/failures.md), so the offset row stays on the
+pending list. On the drawn core's extraction a ten-input run stopped at ss_cold where the
+clock generator's RC-delayed edge was being squared by its buffers: the same mechanism as
+the comparators' delay, in the one block that still has such edges.
 
 ## The drawn MDAC core
 
