@@ -11,7 +11,9 @@
 * currents, the clock source's power, valid_errors, unread_values.
 *
 * Timing: the transient starts from the operating point with the supply, references and
-* input on and RST_N low (the bias block's start-up is the startup bench's); CLK is 2.5 MHz
+* input on and RST_N low (the bias block's start-up is the startup bench's; the operating
+* point converged by gmin stepping, with no transient fallback, at tt in the CI run of
+* feccc78, and reset sets every latch of the sequencer); CLK is 2.5 MHz
 * from 0.5 ns edges behind 50 ohm (phase A = CLK high, first rising edge at 200 ns). RST_N
 * is released at 0.5 us and the rising CLK edge at 0.6 us starts cycle 0 of conversion 0.
 * The window is conversion 0, 0.6 us to 4.6 us; VALID, read 0.3 us after its end with the

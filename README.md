@@ -63,7 +63,7 @@ crossed_sampling_straight by mdac_gain, cf_unit_on_cs_plate by LVS of the drawn 
 at three corners; each set's gain on the extraction 2.00028 / 1.99981 at tt, 2.00013 /
 2.00011 at ss_cold, 2.00068 / 1.99984 at ff_hot). Since the CI run of b798c06 the circuit
 changed in three places, and its figures with it: the OTA's common-mode sense resistors are
-rhigh (the loop margins 0.3 to 11 deg higher than in that run), the switches have the idle switches' off twins
+rhigh (with that change alone, before the other two, `signoff sim` on 2026-12-25 gave loop margins of 87.65 / 66.51 / 82.92 and 73.64 / 68.74 / 71.29 deg), the switches have the idle switches' off twins
 (which at ff_hot needed the loop bench's DC paths at 100 MOhm instead of 1 GOhm), and the
 capacitor array has its dummy ring (no electrical change on the schematic). The offset
 bench's one stopping sample moved with them from 14 to 9.
@@ -133,7 +133,8 @@ Two commands do all the set-up on a fresh machine with the tools below:
     make        # builds every view and converts the ten DC inputs at typical on
                 # transistors, printing input, code and ideal code for each
     make test   # the measurement-code tests, the gate-level check of the sequencer,
-                # and signoff run on every configuration in signoff/
+                # the drawn core's layout and the project's layout rules on it, and
+                # signoff run on every configuration in signoff/
 
 Outside CI: `make crossings` and `make mismatch` (doc/crossings.md), and the design bench
 dc_edges (`signoff sim signoff/adc.toml dc_edges --corner tt`).

@@ -569,6 +569,13 @@ extraction, one bench at one corner unless stated).
   fingers of one model, gate, bulk and length between the same two nets (w, ng, areas and
   perimeters added) into 134 devices; every extracted capacitor stays. The configurations
   simulate that netlist (`extracted`).
+- **The drawn core's gain row judged "met on the schematic".** With the bias block and cmref
+  listed as cells without layout in signoff/mdac_core.toml, `signoff run` failed the row
+  mdac_gain_drawn although the core was extracted ("cmref, bias has no layout yet"). Cause:
+  a row counts as drawn only when every listed cell in its bench is laid out. Fix: the
+  configuration lists the core alone, and its deck (benches/mdac_gain_drawn.sp) includes the
+  bias block's and cmref's schematics itself, as the bench's fixture; the row then passed
+  at three corners.
 - **The converter on the extraction stopped at ss_cold (open).** dc_codes on the merged
   extraction (signoff sim, 2026-12-25) gave 0 LSB at tt and 1 LSB at ff_hot (code 508's
   centre read 509) and stopped at ss_cold on 'timestep too small' at 28.8107 us, 10.7 ns
