@@ -10,13 +10,12 @@ LEAVES := ota cap_array mdac_sw comparator bias cmref clkgen swdrv
 GENERATED := xschem/cap_array.sch xschem/mdac_sw.sch xschem/swdrv.sch
 
 .PHONY: all views netlists rtl gl gl_check layout extract layout_rules layout_plot convert test tests \
-  signoff crossings mismatch clean
+  signoff crossings mismatch clean records
 all: views convert
 
 views: netlists rtl gl
 
-netlists: $(addprefix $(NET)/,$(addsuffix .spice,$(LEAVES))) $(NET)/mdac_core.spice \
-  $(NET)/mdac_core_est.spice
+netlists: $(addprefix $(NET)/,$(addsuffix .spice,$(LEAVES))) $(NET)/mdac_core.spice
 
 # the three regular schematics are typed out from their tables
 $(GENERATED) &: xschem/typeout.tcl
@@ -30,13 +29,6 @@ $(NET)/%.spice: xschem/%.sch
 # the drawn block's schematic netlist: its three leaves and the hand-written level above
 $(NET)/mdac_core.spice: $(NET)/ota.spice $(NET)/cap_array.spice $(NET)/mdac_sw.spice spice/mdac_core.spice
 	cat $^ > $@
-
-# the same with the estimated wire loads inside subcircuit mdac_core, for the converter's
-# runs on the schematic (signoff/adc.toml)
-$(NET)/mdac_core_est.spice: $(NET)/mdac_core.spice spice/mdac_core_wires.spice
-	awk '/^\.ends mdac_core/ { while ((getline l < "spice/mdac_core_wires.spice") > 0) print l } { print }' \
-	  $< > $@
-	@test $$(grep -c '^Cwire_' $@) -eq 16 || (echo "$@: the 16 wire loads are not in"; exit 1)
 
 rtl: build/rtl/tolvern_seq.vvp
 
@@ -114,7 +106,7 @@ signoff: views layout extract
 	  echo "signoff run $$c"; signoff run -j $(JOBS) $$c || exit 1; done
 
 # the converter at typical on transistors: ten DC inputs, input, code and ideal code
-convert: views
+convert: views layout extract
 	signoff sim signoff/adc.toml dc_codes --corner tt
 	@grep '^conversion ' build/signoff/adc.sim.dc_codes/spec/dc_codes/tt/run.log
 
@@ -125,15 +117,25 @@ convert: views
 XJOBS ?= 2
 XOUT ?= build/crossings
 CROSSINGS := slow_cold,fast_hot_low,tt_pass_wcs,tt_pass_bcs
-crossings: views
+crossings: views layout extract
 	signoff sim benches/crossings.toml ota_gain mdac_gain loop comparator_levels startup convert2 \
 	  --corner $(CROSSINGS) -j $(XJOBS) --out $(XOUT)/all
 	signoff sim benches/crossings.toml ota_gain mdac_gain loop --corner slow_hot_low -j $(XJOBS) \
 	  --out $(XOUT)/slow_hot_low
 
-mismatch: views
+mismatch: views layout extract
 	signoff sim signoff/adc.toml mdac_gain comparator_levels --corner tt --samples 20 -j $(XJOBS) \
 	  --out $(XOUT)/mismatch
+
+# Outside CI (Tolvern architecture, section Sign-off): the model's records at the three corners,
+# each corner's parameters from its block runs (model/records.toml); results in doc/records.md
+# and its plots (Debian's python3-matplotlib)
+ROUT ?= build/records
+PLOT_PYTHON ?= /usr/bin/python3
+records: views layout extract
+	signoff sim model/records.toml records --corner tt,ss_cold,ff_hot -j 3 --out $(ROUT)
+	tclsh model/records_collect.tcl $(ROUT) doc/records.md
+	$(PLOT_PYTHON) model/plot_records.py $(ROUT) doc
 
 clean:
 	rm -rf build

@@ -10,9 +10,11 @@
 *   1 kOhm source) and decides; Q is read at 690 ns, as the sequencer reads it at the end of A;
 *   B3 (final run only): Q must hold until the end of the next tracking phase (890 ns).
 * search_errors counts failed presets and failed holds (0 expected).
-* Levels are found by bisection in the control language: 8 halvings of a 128 mV window around
-* the nominal level give 0.5 mV; the level printed is the window's midpoint (+-0.25 mV); a level
-* within 1 mV of a window edge means the window was missed. First the upper and lower levels
+* Levels are found by bisection in the control language: 9 halvings of a 256 mV window around
+* the nominal +-150 mV (22 to 278 mV: any level inside the redundancy's 0 to 300 mV, beyond
+* the row's 100 mV moves) and 8 halvings of a 128 mV window around level zero give 0.5 mV;
+* the level printed is the window's midpoint (+-0.25 mV); a level within 1 mV of a window
+* edge means the window was missed. First the upper and lower levels
 * (LZ low), then level zero on both instances (LZ high); level_zero_mv is the upper instance's,
 * level_zero_lo_mv the lower's. XU is always preset below its level (Q = 0 before the decision)
 * and XL above (Q = 1), so a memory of the last decision shows as a shift between the two.
@@ -117,19 +119,21 @@ let srch = 0
 while srch < 2
   if srch = 0
     alterparam lzv = 0
-    set lou = 0.086
-    set hiu = 0.214
-    set lol = -0.214
-    set hil = -0.086
+    set lou = 0.022
+    set hiu = 0.278
+    set lol = -0.278
+    set hil = -0.022
+    set nhalf = 9
   else
     alterparam lzv = 1
     set lou = -0.064
     set hiu = 0.064
     set lol = -0.064
     set hil = 0.064
+    set nhalf = 8
   end
   let k = 0
-  while k < 8
+  while k < $nhalf
     let mu = ($lou + $hiu)/2
     let ml = ($lol + $hil)/2
     set mu = $&mu

@@ -137,10 +137,13 @@ Rfn sumn outn {rdc}
 * before the off twins; 2.2 mV off with 100 MOhm: a conductance, not the OTA's gain), so an
 * integrator moves both residue sources until the output difference is vres, by at most
 * about 0.1 V (beyond that the operating-point check still fails); 1e9 F holds its node
-* still at every ac frequency
+* still at every ac frequency. Its DC gain is 1e-6 A/V x 100 MOhm x 0.05 V / 0.1 V = 50,
+* enough for 2.2 mV (0.04 mV left). With 1 TOhm (a gain of 5e5) the operating point of
+* the extracted core's amp_b_neg at ss_cold failed gmin and source stepping and fell back
+* to a transient one, 0.85 V off its residue (doc/failures.md, Core and extraction).
 Bsv 0 sv i=1e-6*(v(vres) - v(outp,outn))
 Csv sv 0 1e9
-Rsv sv 0 1e12
+Rsv sv 0 1e8
 Bhp hp 0 v=vcmv - 0.5*v(vres) - 0.05*tanh(v(sv)/0.1)
 Bhn hn 0 v=vcmv + 0.5*v(vres) + 0.05*tanh(v(sv)/0.1)
 Rsp sump hp {rdc}

@@ -31,12 +31,12 @@ T {clock complement for phase A's NOR} 200 40 0 0 0.18 0.18 {}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 400 0 0 0 {name=x3 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 340 -20 0 0 {name=l5 lab=ckb}
 C {lab_pin.sym} 340 20 0 0 {name=l6 lab=bfb}
-C {lab_pin.sym} 460 0 0 0 {name=l7 lab=aer}
+C {lab_pin.sym} 460 0 0 0 {name=l7 lab=aen}
 T {phase A early: CLK high and phase B's late copy low} 400 40 0 0 0.18 0.18 {}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 400 300 0 0 {name=x4 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 340 280 0 0 {name=l8 lab=CK}
 C {lab_pin.sym} 340 320 0 0 {name=l9 lab=afb}
-C {lab_pin.sym} 460 300 0 0 {name=l10 lab=ber}
+C {lab_pin.sym} 460 300 0 0 {name=l10 lab=ben}
 T {phase B early: CLK low and phase A's late copy low} 400 340 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 560 0 1 0 {name=R1 w=1e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 530 0 0 0 {name=l100 lab=aer}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 640 70 0 0 {name=l103 lab=VSS}
 C {sg13g2_stdcells/sg13g2_buf_1.sym} 760 0 0 0 {name=x5 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 720 0 0 0 {name=l104 lab=aerc}
 C {lab_pin.sym} 800 0 0 0 {name=l105 lab=ai}
-T {early-to-main delay: R1 (rppd 9.5u/1u, about 5 kOhm, with the NOR2 output) and C1 (cmim 11.5u x 11.5u, 200 fF), buf_1 squares the ramp: PH_A follows PH_Ae by 0.54, 0.71 and 0.87 ns at ff_hot, tt and ss_cold (VDD/2 crossings in one-conversion converter runs); the top plates open first} 560 80 0 0 0.18 0.18 {}
+T {early-to-main delay: R1 (rppd 9.5u/1u, about 5 kOhm, driven by the NOR's buf_2) and C1 (cmim 11.5u x 11.5u, 200 fF), buf_1 squares the ramp: PH_A follows PH_Ae by 0.58, 0.77 and 1.12 ns at ff_hot, tt and ss_cold (VDD/2 crossings, rising edges, fourth cycle of a converter run on the extracted core); the top plates open first} 560 80 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 560 300 1 0 {name=R2 w=1e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 530 300 0 0 {name=l120 lab=ber}
 C {lab_pin.sym} 590 300 0 1 {name=l121 lab=berc}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 640 220 0 0 {name=l143 lab=VSS}
 C {sg13g2_stdcells/sg13g2_buf_1.sym} 760 150 0 0 {name=x7 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 720 150 0 0 {name=l144 lab=aic}
 C {lab_pin.sym} 800 150 0 0 {name=l145 lab=afb}
-T {non-overlap delay: R3 (rppd 110u/1u, about 58 kOhm) and C3 (200 fF), buf_1 squares it. With 75u the gap PH_B fall to PH_Ae rise was 3.26 ns at ff_hot (4.34 ns at tt), under the 4 ns of the plan, and this buffer crossed its threshold in the same time step as the comparators delay chain (equal RC delays after PH_A); with 110u: 4.40 ns (PH_B to PH_Ae) and 4.42 ns (PH_A to PH_Be) at ff_hot, first two cycles of the dc_edges deck, working tree of 2026-12-24 17:50. An RC, not a chain of delay cells: one slow edge, not many fast ones, in the converter transient} 560 230 0 0 0.18 0.18 {}
+T {non-overlap delay: R3 (rppd 110u/1u) and C3 (cmim 11.5u x 11.5u, 200 fF), buf_1 squares it. With 75u the gap PH_B fall to PH_Ae rise was 3.26 ns at ff_hot. With 110u, on the core's extraction (heavier phase loads) and the NOR outputs buffered: 3.86 ns (PH_B fall to PH_Ae rise) and 3.84 ns (PH_A fall to PH_Be rise) at ff_hot, 4.82 and 4.78 ns at tt, 6.66 and 6.69 ns at ss_cold (fourth cycle of a converter run, 2026-12-25), under the plan's 4 ns at ff_hot. 125u gave 4.27 ns and 140u 4.86 ns at ff_hot, but with 140u ten-input converter runs stopped on 'timestep too small' at all three corners, each while this buffer squared its ramp (doc/failures.md). An RC, not a chain of delay cells: one slow edge, not many fast ones, in the converter transient} 560 230 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 560 450 1 0 {name=R4 w=1e-6 l=110e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 530 450 0 0 {name=l160 lab=bi}
 C {lab_pin.sym} 590 450 0 1 {name=l161 lab=bic}
@@ -110,3 +110,10 @@ C {sg13g2_stdcells/sg13g2_inv_2.sym} 1200 400 0 0 {name=x16 VDD=VDD VSS=VSS pref
 C {lab_pin.sym} 1160 400 0 0 {name=l33 lab=ber}
 C {lab_pin.sym} 1240 400 0 0 {name=l34 lab=PH_Be_N}
 T {complement of the early copy} 1200 440 0 0 0.18 0.18 {}
+C {sg13g2_stdcells/sg13g2_buf_2.sym} 400 -150 0 0 {name=x17 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 360 -150 0 0 {name=l180 lab=aen}
+C {lab_pin.sym} 440 -150 0 0 {name=l181 lab=aer}
+C {sg13g2_stdcells/sg13g2_buf_2.sym} 400 600 0 0 {name=x18 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 360 600 0 0 {name=l182 lab=ben}
+C {lab_pin.sym} 440 600 0 0 {name=l183 lab=ber}
+T {buffers of the NOR outputs: the NOR2_1 sees one gate, so its edge is sharp; the buf_2 drives the RC (5 kOhm into 200 fF) and the early buffers. With the NOR driving them itself its output crossed mid-swing slowly (0.38 to 0.68 V over the step where a converter run on the extracted core stopped at ss_cold, 28.8 us)} 300 -120 0 0 0.18 0.18 {}

@@ -119,12 +119,18 @@ is 0.63 fF across each idle switch and its twin and 0.06 fF from the array's top
 (layout/rules.tcl: LU.b and the wide-metal spacing rules) finds no violation in the core and
 runs in `make test`; the planted layout fault (one Cf unit on Cs's plate) is caught by LVS.
 
-Not done: the converter's rows still take the core's schematic with estimated wire loads
-(spice/mdac_core_wires.spice), since on the extraction a ten-input run stopped at ss_cold
-and the loop bench's operating points at ff_hot fell back to transient ones
-(signoff/pending, mdac_core_in_converter); the OTA's L = 6 um mirror family is mirrored by
-rows, not interdigitated, and its bias devices are placed side by side; antenna and density
-rules were not run (signoff runs neither on this block).
+The converter's rows (dc_codes, offset, power, mdac_gain, loop_pm, cm_loop_pm) run on this
+extraction (signoff/adc.toml gives the core its layout and extracted netlist). Before the CI
+run that follows, one bench at a time on it (signoff sim, 2026-12-25): dc_codes 0 / 0 / 1 LSB
+at tt / ss_cold / ff_hot, mdac_gain 0.0148 / 0.0067 / 0.0347 %, loop_pm 83.48 / 60.86 /
+78.36 deg, cm_loop_pm 70.40 / 64.01 / 67.63 deg. To get there the clock generator's NOR
+outputs got buffers (the run at ss_cold stopped where a NOR's slow edge was squared) and the
+loop bench's DC servo a lower gain (doc/failures.md, Core and extraction).
+
+Not done: the OTA's L = 6 um mirror family is mirrored by rows, not interdigitated, and its
+bias devices are placed side by side; antenna and density rules were not run (signoff runs
+neither on this block); the clock's non-overlap on the extraction is 3.86 ns at ff_hot
+against the plan's 4 ns (signoff/pending, clock_nonoverlap).
 
 ## Set-up
 
@@ -134,14 +140,19 @@ Two commands do all the set-up on a fresh machine with the tools below:
                 # transistors, printing input, code and ideal code for each
     make test   # the measurement-code tests, the gate-level check of the sequencer,
                 # the drawn core's layout and the project's layout rules on it, and
-                # signoff run on every configuration in signoff/
+                # signoff run on every configuration in signoff/ (with the model bench,
+                # the logic bench and the sequencer's OpenROAD flow)
 
-Outside CI: `make crossings` and `make mismatch` (doc/crossings.md), and the design bench
-dc_edges (`signoff sim signoff/adc.toml dc_edges --corner tt`).
+Outside CI: `make crossings` and `make mismatch` (doc/crossings.md), `make records` (the
+model's linearity, spectrum and SNDR against amplitude at three corners: doc/records.md and
+its plots, which need Debian's python3-matplotlib), the design bench dc_edges (`signoff sim
+signoff/adc.toml dc_edges --corner tt`), and the datasheet's generated sections after a CI
+run (`tclsh doc/datasheet.tcl "CI of commit ..."`).
 
 Tools the project needs: the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), ngspice
 45 with d_cosim, xschem, Icarus Verilog, Yosys with read_slang, Magic and Netgen, a Python
-with KLayout's module in `PYTHON_EXE`, tclsh with tcllib, and the sign-off tool `signoff`.
+with KLayout's module in `PYTHON_EXE`, OpenROAD with OpenROAD-flow-scripts in `FLOW_HOME`,
+tclsh with tcllib, and the sign-off tool `signoff`.
 `signoff run signoff/adc.toml` judges the converter against the specification's rows and
 `signoff run signoff/mdac_core.toml` the drawn core; only the last line SIGNOFF PASS is
 signed off (SIGNOFF OPEN means that all that failed is on the pending list). `.ci/run` installs the Debian packages,
@@ -167,14 +178,18 @@ CPU-s against each change is in doc/failures.md (Whole converter). Earlier CI ru
 
 - `xschem/` leaf cells (ota, cap_array, mdac_sw, comparator, bias, cmref, clkgen, swdrv);
   `xschem/typeout.tcl` types out the three regular ones from their tables.
-- `spice/` the levels above, hand-written: mdac_core (and its estimated wire loads),
+- `spice/` the levels above, hand-written: mdac_core,
   tolvern_adc, the sequencer's d_cosim view.
 - `rtl/` the sequencer in SystemVerilog, its Yosys script and the script that types out
-  its gate-level SPICE netlist.
+  its gate-level SPICE netlist, its self-checking bench around the model and its reset test.
+- `model/` the real-number model (tolvern_model.sv), its Tcl driver, the measurement code
+  (SNDR, missing codes, INL and DNL), the block runs that give it its parameters, the model
+  bench of the sign-off, and the records outside CI.
+- `flow/` the sequencer's OpenROAD flow (one Tcl script: configuration, SDC, timing).
 - `layout/` the drawn core's Magic Tcl scripts (ota, cap_array, mdac_sw, mdac_core and their
   shared procedures), the finger merge of its extraction, the project's own rule script
   (rules.tcl with rules.py in KLayout) and the plot script.
 - `benches/` ngspice decks and command benches; `signoff/` the configuration, the locked
   limits copy and the pending list; `tests/` tcltest tests of the measurement code, their
-  cases, and the planted faults; `doc/` design failures, the review table and the held
-  review cases.
+  cases, and the planted faults; `doc/` the datasheet and its generator, the model's
+  records, design failures, the review table and the crossings.

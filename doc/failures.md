@@ -509,6 +509,32 @@ held-residue sources (an integrator on 1e9 F, still at every ac frequency, limit
   changed (clkgen and swdrv got a port) during the batch. The bench failed those samples
   with no figure, as it must; no one edits spice/ while a batch runs.
 
+## Real-number model and its bench (model/)
+
+- **The gain deck's own fit has a DAC step of g/2, the model's first equation g - 1.**
+  mdac_gain's fit (benches/gain_fit.ctl) reads OUT = g vin - (g/2) d Vref + o; fitted again
+  in the form g vin - (g - 1) d Vref + off, set A's gain at tt read 1.99972 against the
+  deck's 2.00017, and neither form can tell which is right. Cause: the OTA's finite gain
+  scales the input and DAC terms alike (k = g/2), a capacitor ratio error moves them
+  together (k = g - 1), and the readings hold both. Fix: the DAC step of each set (dac_a,
+  dac_b) is a parameter of the model, fitted with the gain and the offset (three unknowns,
+  model/blocks.tcl; its test plants a DAC step of g/2 and reads it back): at tt on the
+  extraction gain_a 1.99988 with dac_a 0.99978, gain_b 2.00003 with dac_b 1.00001 (model
+  bench, signoff sim, 2026-12-25).
+- **A threshold capacitor of 2 um x 3 um gave a level outside the comparator bench's
+  search window.** The window was 86 to 214 mV; the planted fault's level is 222.75 mV, so
+  the bench would have failed instead of measuring it. Fix: the window of the upper and
+  lower levels is 22 to 278 mV (9 halvings, still 0.5 mV), which holds any level inside the
+  redundancy's 0 to 300 mV beyond the row's 100 mV moves.
+- **The planted fault's ten-point converter run stopped** (threshold capacitors 2 um x 3 um,
+  model bench at tt, 2026-12-25): 'timestep too small' at 12.2064 us, 6.4 ns after a rising
+  CLK edge, where the clock generator's non-overlap RC times phase A's early edge. The
+  model part had read 29 missing codes with the upper level moved 100 mV up, but a bench
+  whose simulation stops gives no figure, so the fault was not caught. A clock generator
+  with twelve kit delay cells (dlygate4sd3_1) in place of each RC, tried on a copy, stopped
+  the ten-input run at ss_cold at 9.4 us, at a rising CLK edge itself: the RC is not the
+  only trigger of these stops, and the delay cells were not kept.
+
 ## Drawn MDAC core (layout/)
 
 Runs of 2026-12-25 (`signoff run --only drc,lvs`, `signoff extract`, `signoff sim` on the
@@ -576,7 +602,7 @@ extraction, one bench at one corner unless stated).
   configuration lists the core alone, and its deck (benches/mdac_gain_drawn.sp) includes the
   bias block's and cmref's schematics itself, as the bench's fixture; the row then passed
   at three corners.
-- **The converter on the extraction stopped at ss_cold (open).** dc_codes on the merged
+- **The converter on the extraction stopped at ss_cold.** dc_codes on the merged
   extraction (signoff sim, 2026-12-25) gave 0 LSB at tt and 1 LSB at ff_hot (code 508's
   centre read 509) and stopped at ss_cold on 'timestep too small' at 28.8107 us, 10.7 ns
   after a falling CLK edge. Read node by node (every node saved from 28.6 us, the same stop):
@@ -584,10 +610,32 @@ extraction, one bench at one corner unless stated).
   squared mid-swing: the NOR output BER from 0.38 to 0.68 V, its RC node BERC from 0.22 to
   0.55 V, the buf_4 of PH_Be with its inner node from 1.08 to 0.54 V and the buf_1 after
   BERC beginning to switch. This is the mechanism of the comparators' delay chain (above):
-  a slow edge squared by a high-gain stage inside one long step, here in the clock
-  generator's RC delays, which until now had stopped no recorded run. Not mended: the
-  converter's rows keep the core's schematic (signoff/pending, mdac_core_in_converter); the
-  mend is a clock generator without slow RC edges.
+  a slow edge squared by a high-gain stage inside one long step. The NOR2_1 drove the
+  5 kOhm / 200 fF RC, the buf_4 and the inv_2 itself, so its own edge was slow. Fix: a
+  buf_2 after each NOR, which alone drives those three; the NOR sees one gate. With it the
+  ten inputs ran at all three corners on the extraction (signoff sim, 2026-12-25): 0 LSB at
+  ss_cold and tt, 1 LSB at ff_hot (code 508's centre read 509, the whole-converter gain
+  error of dc_edges above, 0.45 LSB at full scale on the schematic), 469 / 502 / 516 s of
+  ngspice time with three runs side by side (147,007 / 156,860 / 159,876 Newton iterations).
+- **Clock non-overlap under the plan's 4 ns at ff_hot on the extraction** (open). With the
+  extracted core's heavier phase loads and the buffered NORs the gaps read 3.86 ns (PH_B
+  fall to PH_Ae rise) and 3.84 ns (PH_A fall to PH_Be rise) at ff_hot, 4.82 / 4.78 ns at
+  tt, 6.66 / 6.69 ns at ss_cold (fourth cycle of a converter run, the rppd 110u RC). A
+  longer RC gave 4.27 ns (125u) and 4.86 ns (140u), but with 140u the ten-input run stopped
+  on 'timestep too small' at all three corners (2.208 us at ss_cold, 3.406 us at tt,
+  4.005 us at ff_hot), each a fraction of a nanosecond before the phase edge that this RC
+  times, while its buf_1 squared the ramp. The RC stays at 110u; the converter's codes are
+  right with it at every corner. A clock generator without slow RC edges (a chain of fast
+  stages) is the mend not yet made; the 125u point was not run through the converter.
+- **The loop bench's operating point failed on the extraction at ss_cold** (amp_b_neg: gmin
+  and source stepping failed, the transient operating point held 0.246 V for -0.6 V; CI-like
+  run, 2026-12-25). Cause: the bench's DC servo of the held residue had a DC gain of 5e5
+  (1e-6 A/V into 1 TOhm, through tanh(v/0.1) x 0.05 V), a comparator-like loop that
+  Newton's homotopies could not pass. 1 TOhm from every node to ground (rshunt) mended
+  ss_cold but broke ff_hot's amp_a_neg. Fix: the servo's resistor 100 MOhm (a DC gain of
+  50, 0.04 mV left of the 2.2 mV it corrects): every state's operating point converged at
+  tt, ss_cold and ff_hot, loop_pm 83.48 / 60.86 / 78.36 deg and cm 70.40 / 64.01 / 67.63
+  deg on the extraction (signoff sim, 2026-12-25).
 - **The loop bench's operating points failed at ss_cold on the split extraction** (dynamic
   and true gmin stepping and source stepping failed; the run passed its 3 minutes). With
   the extracted OTA alone in the schematic, source stepping still converged; with the
