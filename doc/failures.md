@@ -528,12 +528,17 @@ held-residue sources (an integrator on 1e9 F, still at every ac frequency, limit
   redundancy's 0 to 300 mV beyond the row's 100 mV moves.
 - **The planted fault's ten-point converter run stopped** (threshold capacitors 2 um x 3 um,
   model bench at tt, 2026-12-25): 'timestep too small' at 12.2064 us, 6.4 ns after a rising
-  CLK edge, where the clock generator's non-overlap RC times phase A's early edge. The
-  model part had read 29 missing codes with the upper level moved 100 mV up, but a bench
-  whose simulation stops gives no figure, so the fault was not caught. A clock generator
-  with twelve kit delay cells (dlygate4sd3_1) in place of each RC, tried on a copy, stopped
-  the ten-input run at ss_cold at 9.4 us, at a rising CLK edge itself: the RC is not the
-  only trigger of these stops, and the delay cells were not kept.
+  CLK edge. The model part had read 29 missing codes with the upper level moved 100 mV up,
+  but a bench whose simulation stops gives no figure, so the fault was not caught. The same
+  slip in other sizes stopped the ten-input run as well: 2 um x 2.9 um at tt (12.2 us),
+  2 um x 3.2 um at ss_cold (39.2 us), each running at the two other corners. A clock
+  generator with twelve kit delay cells (dlygate4sd3_1) in place of each non-overlap RC,
+  tried on a copy, stopped the product's ten-input run at ss_cold at 9.4 us, at a rising
+  CLK edge itself: the RC is not the only trigger of these stops, and the delay cells were
+  not kept. Fix of the fault (not of the stops): the slip the other way, threshold
+  capacitors of 2 um x 1 um (levels +-77 mV, below the redundancy's 0 once moved 100 mV
+  down; 33 missing codes in the model), whose ten-input runs went through at all three
+  corners (signoff sim on a patched copy, 2026-12-25).
 
 ## Drawn MDAC core (layout/)
 
