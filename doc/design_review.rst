@@ -6,8 +6,10 @@ the fix or the reason for none, the test or run that covers it, its result and t
 that made it. The findings are those of the Design review of the Tolvern plan (R1 to R11,
 by reading the plan before any circuit existed), of its review of the first landing (R12
 to R19, a reading of the landed schematics with runs of the project's benches), and of a
-second reading of the plan and the specification (case C1). All runs are on the schematic
-(xschem leaf cells, the kit's junction areas, estimated wire loads): nothing is drawn yet.
+second reading of the plan and the specification (case C1). The converter's runs are on the
+xschem leaf cells with the kit's junction areas and, since commit 3b8fc58, the MDAC core's
+extraction (before it, the core's schematic with estimated wire loads); each row names its
+run.
 
 Severity: *high*, a binding row can be met falsely or missed; *medium*, a budget or a
 margin is at risk, or a run cannot be made; *low*, the record is incomplete.
@@ -33,8 +35,8 @@ otherwise); "crossings" and "mismatch" are the runs recorded in ``doc/crossings.
      - high
      - OTA settling budget covers the hold re-settling; the gain is read at the end of amplify and at the next set's sampling edge, the worse counting.
      - mdac_gain prints both readings; gain_err_pct (row mdac_gain) is the worse.
-     - gain_err_pct 0.0087 / 0.0119 / 0.0554 % at tt / ss_cold / ff_hot (limit 0.1 %), the worse of the two readings; 0.0080 to 0.0451 % at the five crossings
-     - design: signoff sim mdac_gain, 2026-12-24 17:02 tree; crossings run A (doc/crossings.md); CI of commit 3995e79
+     - gain_err_pct 0.0148 / 0.0067 / 0.0347 % at tt / ss_cold / ff_hot on the core's extraction (limit 0.1 %), the worse of the two readings; on the schematic 0.0087 / 0.0119 / 0.0554 %, and 0.0080 to 0.0451 % at the five crossings
+     - CI of commit 9a755fc; before: signoff sim mdac_gain, 2026-12-24 17:02 tree; crossings run A (doc/crossings.md); CI of commit 3995e79
    * - R2
      - The reversal makes cycle 2's output step up to 2 Vref (1.2 V diff) with Cf_B's flip kicking the summing nodes by about 0.5 V diff; a budget for 0.6 V steps misses it.
      - high
@@ -54,29 +56,29 @@ otherwise); "crossings" and "mismatch" are the runs recorded in ``doc/crossings.
      - high
      - Level zero over 8B + 9A by two controls (lz_b, lz_a), each gated by its own phase in the switch drivers.
      - Design bench comparator_levels: both +-Vref/4 levels and level zero (0 +- 10 mV) at every corner.
-     - level zero within 0.25 mV (the bisection's resolution) at tt, ss_cold, ff_hot and the four crossings; levels within 0.75 mV of +-150 mV; over 20 mismatch samples at tt the upper comparator's level zero has mean +0.15 mV, sigma 8.45 mV, worst -15.75 mV: outside 0 +- 10 mV in 6 samples (0.027 LSB at the input at worst; listed open as level_zero_mismatch)
-     - design: comparator_levels at three corners, crossings run B and mismatch run M3, 2026-12-25, on commit 6a00a12's comparator
+     - level zero within 0.25 mV (the bisection's resolution) at tt, ss_cold, ff_hot and the four crossings; levels within 0.75 mV of +-150 mV; over 20 mismatch samples at tt the upper comparator's level zero has mean +0.15 mV, sigma 8.45 mV, worst -15.75 mV: outside 0 +- 10 mV in 6 samples (0.027 LSB at the input at worst; listed open as level_zero_mismatch). The model takes the three levels from the model bench's own comparator run at each corner (+-149.75 / 0.25 mV at tt)
+     - design: comparator_levels at three corners, crossings run B and mismatch run M3, 2026-12-25, on commit 6a00a12's comparator; CI of commit 9a755fc (model bench)
    * - R5
      - Cycle 1 starts from the idle: a clamped or floating summing node carries another charge than in cycles 2 to 8, and about 0.23 LSB at 5 mV of OTA offset escapes the reversal.
      - high
      - The OTA idles in unity gain from 9B to the early edge of 1B, never clamped, never floating.
      - mdac_gain runs set A from the real idle into 1B and prints cycle1_offset_mv; the offset row over 20 samples.
-     - cycle1_offset_mv -0.54 / +0.15 / -0.37 mV (tt / ss_cold / ff_hot); over 20 mismatch samples mean -0.58 mV, worst -0.87 mV; offset row in CI: 19 of 20 samples within 0.118 LSB, sample 14 stopped (R12)
-     - design: mdac_gain 2026-12-24 17:02 tree and make mismatch 17:21; CI of commits 3995e79 (mdac_gain) and 6a00a12 (offset)
+     - on the core's extraction cycle1_offset_mv +0.60 / +0.98 / +0.64 mV (tt / ss_cold / ff_hot); offset row: 19 of 20 samples within 0.246 LSB, all positive (mean 0.13 LSB), sample 5 stopped (R12). Before, on the schematic: -0.54 / +0.15 / -0.37 mV, over 20 mismatch samples mean -0.58 mV, worst -0.87 mV, offset within 0.118 LSB
+     - CI of commit 9a755fc; before: design mdac_gain 2026-12-24 17:02 tree and make mismatch 17:21, CI of commits 3995e79 and 6a00a12
    * - R6
      - Hold configuration load about 0.75 pF a side against 0.3 pF in amplify: an OTA sized for 65 deg at the amplify load drops near 49 deg in hold.
      - high
      - Unity-gain frequency, phase margin and settling stated at the hold load (>= 0.8 pF a side).
      - loop runs amplify and hold for each set, the worse as dm_pm_deg and cm_pm_deg (rows loop_pm, cm_loop_pm).
-     - dm_pm_deg 85.79 / 65.36 / 80.59, cm_pm_deg 67.43 / 57.40 / 65.55 (tt / ss_cold / ff_hot), worst of amplify, hold and idle; met (limits 60 and 45)
-     - design: signoff sim loop, 2026-12-24 17:02 tree; CI of commit 3995e79
+     - on the core's extraction dm_pm_deg 83.48 / 60.86 / 78.36, cm_pm_deg 70.40 / 64.01 / 67.63 (tt / ss_cold / ff_hot), worst of amplify, hold and idle; met (limits 60 and 45); on the schematic before 85.79 / 65.36 / 80.59 and 67.43 / 57.40 / 65.55
+     - CI of commit 9a755fc; before: signoff sim loop, 2026-12-24 17:02 tree; CI of commit 3995e79
    * - R7
      - In-loop switches (flip, DAC) sized for a 60 ns track RC put a pole near 45 MHz, about 12 deg at a 10 MHz crossover.
      - medium
      - Each in-loop switch pole >= 20x the crossover (the flip switches are 8u/16u transmission gates).
      - loop on mdac_core with its switches and estimated wire loads; extracted once the core is drawn.
-     - as R6: switches in, wire loads estimated; not yet extracted (the core is not drawn)
-     - as R6
+     - on the core's extraction (switches and wiring drawn): loop_pm 83.48 / 60.86 / 78.36 deg (tt / ss_cold / ff_hot), the idle loop the worst at ss_cold; met
+     - CI of commit 9a755fc
    * - R8
      - The loop bench with frozen clocks has no DC path at the summing nodes: the operating point is set by leakage and the margin reads falsely; a failed measure keeps another state's value.
      - high
@@ -124,8 +126,8 @@ otherwise); "crossings" and "mismatch" are the runs recorded in ``doc/crossings.
      - medium
      - The idle counts in dm_pm_deg and cm_pm_deg.
      - loop prints the idle state's margins and judges them.
-     - the idle is judged: it is the worst differential margin at ss_cold (65.36 deg) and ff_hot, and the worst common-mode margin at ss_cold (57.40 deg); met
-     - design: loop, 2026-12-24 17:02 tree
+     - the idle is judged: on the core's extraction it is the worst differential margin at every corner (83.48 / 60.86 / 78.36 deg at tt / ss_cold / ff_hot); met
+     - CI of commit 9a755fc; before: design loop, 2026-12-24 17:02 tree
    * - R15
      - The output PMOS at the fast, hot, low-supply crossing (ff, 85 C, 1.08 V) runs out of headroom: ota_gain 70.9 dB there against the 80 dB budget.
      - medium
@@ -145,8 +147,8 @@ otherwise); "crossings" and "mismatch" are the runs recorded in ``doc/crossings.
      - low
      - rhigh w 0.5 um, l 25.5 um, 12 bends (13 fingers, 1.004 MOhm) in a 12.3 x 26.8 um column; LVS of the drawn OTA and core.
      - loop at three corners on the schematic after the change, and on the extraction; LVS of the drawn core.
-     - met on the schematic: loop_pm 87.30 / 65.66 / 82.60 deg, cm_loop_pm 73.58 / 68.67 / 71.22 deg (tt / ss_cold / ff_hot, estimated wire loads, the idle switches' off twins, DC paths of 100 MOhm); LVS of the core passes; on the merged extraction 60.84 / 64.00 deg at ss_cold, met at tt, no figure at ff_hot (signoff/pending, mdac_core_in_converter)
-     - CI of commit feccc78; signoff sim loop on the extraction, 2026-12-25
+     - met on the schematic: loop_pm 87.30 / 65.66 / 82.60 deg, cm_loop_pm 73.58 / 68.67 / 71.22 deg (tt / ss_cold / ff_hot, estimated wire loads); on the extraction, with the loop bench's DC servo at a gain of 50 (its operating points had failed there): loop_pm 83.48 / 60.86 / 78.36 deg, cm_loop_pm 70.40 / 64.01 / 67.63 deg; LVS of the core passes
+     - CI of commits feccc78 and 9a755fc
    * - R18
      - dc_codes converts code centres only, so a transition moved by up to 1.5 LSB still passes.
      - medium

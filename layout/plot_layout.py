@@ -32,7 +32,7 @@ def main(argv):
     view.load_layer_props(lyp)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 640, 640)
+    view.save_image(png, 560, 560)
     print(f"plot_layout: {png} from {gds} ({top}, {cell.dbbox().width():.1f} x "
           f"{cell.dbbox().height():.1f} um)")
 

@@ -7,9 +7,9 @@
 # there, garbled, or made with other settings than the others'. The plots it links to are
 # made by model/plot_records.py. Tests: tests/records.test.
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches residue.tcl]
+
 namespace eval records_collect {
-    # a finite decimal number (converted with scan, never expr: a leading 0 is octal there)
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     # records.txt: the run's words, then numbers (the settings, the figures, the parameters)
     variable words {corner temp_c date commit}
     variable settings {setting_per_code setting_beyond_lsb setting_n setting_cycles
@@ -54,13 +54,9 @@ namespace eval records_collect {
     }
 }
 
+# A finite decimal number (the project's one reader, benches/residue.tcl).
 proc records_collect::num {what v} {
-    variable number
-    set v [string trim $v]
-    if {![regexp $number $v] || [scan $v %g x] != 1 || $x != $x || abs($x) > 1e300} {
-        error "$what is not a number: \"$v\""
-    }
-    return $x
+    residue::check_number $what $v
 }
 
 proc records_collect::read_file {f} {

@@ -34,61 +34,63 @@ first cycle, so that the OTA's offset of the first cycle cancels against the oth
 
 ## Results
 
-From the CI run of commit feccc78 (`.ci/run` on a clean clone, 2026-12-25, 8 cores). The
-converter's rows are on the schematic: the xschem leaf cells with the kit's junction areas,
-and for the MDAC core its schematic with estimated wire loads (the drawn core is not yet in
-the converter's runs: signoff/pending, mdac_core_in_converter). The row mdac_gain_drawn is
-on the drawn core's extraction ("layout"). The model, the logic bench and the flow are not
-built (signoff/pending). Row figures are signoff's; "design" rows have no locked limit and
-come from `signoff sim` runs of one bench at one corner ("sim").
+From the CI run of commit 9a755fc (`.ci/run` on a clean clone, 2026-12-25, 8 cores; the
+machine also ran other simulations during it, see Bench run times). The converter's rows
+are on the xschem leaf cells with the kit's junction areas and the MDAC core's extraction
+("extracted core"); mdac_gain_drawn is the drawn core alone, extracted; the model rows are
+the real-number model with each corner's parameters from that corner's block runs, held to
+the transistors' ten DC points; the logic and flow rows are the sequencer's. Row figures are
+signoff's (its table labels every converter row "schematic", as the other leaf cells are);
+"design" rows have no locked limit and come from `signoff sim` runs ("sim").
 
 | row or figure | limit | tt | ss_cold | ff_hot | run | status |
 |---|---|---|---|---|---|---|
-| convert_tt, dc_codes: worst code error over ten DC inputs (max_err_lsb) | <= 1 LSB | 0 | 0 | 0 | CI, dc_codes, schematic | met |
-| offset: worst of 20 mismatch samples (offset_abs_lsb) | <= 0.5 LSB | 0.13156 over 19 samples (sample 17); sample 9 stopped | - | - | CI, offset, schematic | open (pending): one sample has no figure in CI |
-| power while converting (power_mw) | <= 1.6 mW | 0.2548 | - | - | CI, power, schematic | met |
-| mdac_gain: gain error, worst set and reading (gain_err_pct) | <= 0.1 % | 0.00835 | 0.01114 | 0.05403 | CI, mdac_gain, schematic | met |
-| mdac_gain_drawn: the same on the drawn core | <= 0.1 % | 0.01421 | 0.00641 | 0.03417 | CI, signoff/mdac_core.toml, layout | met |
-| loop_pm: amplify-phase and idle loops (dm_pm_deg) | >= 60 deg | 87.30 | 65.66 | 82.60 | CI, loop, schematic | met |
-| cm_loop_pm: CMFB loop (cm_pm_deg) | >= 45 deg | 73.58 | 68.67 | 71.22 | CI, loop, schematic | met |
-| bias_startup: settling after the supply ramps (settle_us) | <= 10 us | 0.061 | 0.302 | 0 | CI, startup, schematic | met |
-| design: OTA DC gain over +-0.32 V a side (gain_db_min) | budget >= 80 dB | 86.97 | 87.04 | 83.57 | sim, ota_gain, 2026-12-25, the OTA with rhigh | met (80.47 at ff, 85 C, 1.08 V before rhigh: doc/crossings.md) |
-| design: comparator levels, level zero (mV) | budget: error <= 50 mV; 0 +- 10 mV | +-149.75, 0.25 | +150.75 / -150.25, -0.25 | +-149.75, 0.25 | sim, comparator_levels, 2026-12-24 23:54 UTC, circuit of 6a00a12 | met |
-| design: dc_edges, worst code error and largest transition shift | shift explained above 0.25 LSB | 0, 0.163 LSB | 0, 0.157 LSB | 1, 0.327 LSB | sim, dc_edges, 2026-12-25, circuit of 6a00a12 | no run stops; the ff_hot shift is a gain error of 0.17 % (doc/failures.md) |
-| model_agreement, no_missing_codes, sndr, logic_bench, logic_reset, flow rows | | | | | | not built |
+| convert_tt, dc_codes: worst code error over ten DC inputs (max_err_lsb) | <= 1 LSB | 0 | 0 | 1 (code 508's centre read 509) | CI, dc_codes, extracted core | met |
+| offset: worst of 20 mismatch samples (offset_abs_lsb) | <= 0.5 LSB | 0.24623 over 19 samples (sample 14); sample 5 stopped | - | - | CI, offset, extracted core | open (pending): one sample has no figure in CI |
+| power while converting (power_mw) | <= 1.6 mW | 0.2562 | - | - | CI, power, extracted core | met |
+| mdac_gain: gain error, worst set and reading (gain_err_pct) | <= 0.1 % | 0.01484 | 0.00669 | 0.03467 | CI, mdac_gain, extracted core | met |
+| mdac_gain_drawn: the same, signoff/mdac_core.toml | <= 0.1 % | MDT | MDS | MDF | CI, mdac_core, extracted | met |
+| loop_pm: amplify, hold and idle loops (dm_pm_deg) | >= 60 deg | 83.48 | 60.86 | 78.36 | CI, loop, extracted core | met (the idle loop at ss_cold is the worst) |
+| cm_loop_pm: CMFB loop (cm_pm_deg) | >= 45 deg | 70.40 | 64.01 | 67.63 | CI, loop, extracted core | met |
+| bias_startup: settling after the supply ramps (settle_us) | <= 10 us | 0.061 | 0.302 | 0 | CI, startup | met |
+| model_agreement: worst model - transistors over the ten DC points (agree_lsb) | <= 1 LSB | 0 | 0 | 1 (code 508: transistors 509, model 508) | CI, model | met |
+| no_missing_codes: model ramp, each level moved 100 mV either way (missing_codes) | 0 | 0 | 0 | 0 | CI, model | met |
+| sndr (stretch): model, -0.5 dBFS sine, noise estimate (sndr_db) | >= 53 dB | 55.07 | 55.18 | 54.89 | CI, model | met |
+| logic_bench: failed checks (failures) | 0 | 0 | | | CI, logic | met |
+| logic_reset: unknown output bits after reset (unknown_outputs) | 0 | 0 | | | CI, logic | met |
+| flow_violations: routing DRC markers and antenna nets (violations) | 0 | 0 | | | CI, flow | met |
+| setup_slack, hold_slack: routed sequencer, slow and fast corners, 5 % derate | >= 0 ns | 158.23 ns, 0.104 ns | | | CI, flow | met |
+| design: model INL, DNL (no noise, 16 samples a code) | - | 0.053, 0.063 LSB | 0.063, 0.063 | 0.050, 0.063 | CI, model | the ramp resolves 1/16 LSB |
+| design: OTA DC gain over +-0.32 V a side (gain_db_min) | budget >= 80 dB | 86.97 | 87.04 | 83.57 | sim, ota_gain, 2026-12-25, the OTA with rhigh | met |
+| design: comparator levels, level zero (mV) | budget: error <= 50 mV; 0 +- 10 mV | +-149.75, 0.25 | +150.75 / -150.25, -0.25 | +-149.75, 0.25 | sim, comparator_levels and the model bench's block runs, 2026-12-25 | met |
 
-All three planted faults were caught in that run (bias_no_startup by bias_startup,
-crossed_sampling_straight by mdac_gain, cf_unit_on_cs_plate by LVS of the drawn core), and
-`signoff run signoff/mdac_core.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the gain row
-at three corners; each set's gain on the extraction 2.00028 / 1.99981 at tt, 2.00013 /
-2.00011 at ss_cold, 2.00068 / 1.99984 at ff_hot). Since the CI run of b798c06 the circuit
-changed in three places, and its figures with it: the OTA's common-mode sense resistors are
-rhigh (with that change alone, before the other two, `signoff sim` on 2026-12-25 gave loop margins of 87.65 / 66.51 / 82.92 and 73.64 / 68.74 / 71.29 deg), the switches have the idle switches' off twins
-(which at ff_hot needed the loop bench's DC paths at 100 MOhm instead of 1 GOhm), and the
-capacitor array has its dummy ring (no electrical change on the schematic). The offset
-bench's one stopping sample moved with them from 14 to 9.
+The planted faults (five): bias_no_startup (caught by bias_startup), crossed_sampling_straight
+(mdac_gain), threshold_cap_short (the comparators' threshold capacitors 2 um x 1 um, levels
++-77 mV: no_missing_codes on the model), d2_not_negated (logic_bench) and, in the drawn core,
+cf_unit_on_cs_plate (LVS). FAULTS. The routed sequencer is 499 cells on a die of
+28,104.8 um2 (core 16,965 um2), its flow about 2 minutes on three threads.
+
+The model's parameters at each corner are in its run logs (build/signoff/adc/spec/model/
+CORNER/command.log and model_params.txt): each set's gain, DAC step and offset, the cycle-1
+offset, the three comparator levels and an input-referred noise estimate (kT/C and the
+OTA's .noise, 194 to 270 uV rms). Records too long for CI (INL and DNL at 64 samples a code,
+spectrum, SNDR against amplitude at three corners) are in doc/records.md (`make records`);
+the datasheet is doc/datasheet.md.
 
 The crossings of the specification's ranges and the mismatch of the gain and the comparator
-levels are in doc/crossings.md (`make crossings`, `make mismatch`, outside CI); the design
-review's findings with their runs in doc/design_review.rst; each design failure with its
-cause and fix in doc/failures.md.
+levels are in doc/crossings.md (`make crossings`, `make mismatch`, outside CI; run on the
+core's schematic with estimated wire loads, before the core's extraction went into the
+converter's rows); the design review's findings with their runs in doc/design_review.rst;
+each design failure with its cause and fix in doc/failures.md.
 
-The offset bench reads the converter's offset from one run of three conversions a sample:
-0 V, whose code and final residue give the offset by the algorithm's equation, then two
-conversions a tenth of an LSB either side of the transition that confirm it.
-
-The whole-converter transient (design review R12, doc/failures.md, Whole converter): the
-runs stopped on 'timestep too small' where a slow edge, the comparators' own latch-clock
-delay, was squared by an inverter inside one long time step. The comparators now take their
-latch clock from the clock generator, and the converter runs take xtrtol 7 again: about
-half the Newton iterations of before, and no stop in dc_codes and dc_edges at three corners,
-the two-conversion runs at the four crossings (circuit of 6a00a12), or 19 of the 20 offset
-samples. One offset sample still stops in the first step after a rising clock edge (sample
-9 since the idle switches' off twins, sample 14 before), a NaN in the solution whose source
-three recorded attempts did not find (doc/failures.md), so the offset row stays on the
-pending list. On the drawn core's extraction a ten-input run stopped at ss_cold where the
-clock generator's RC-delayed edge was being squared by its buffers: the same mechanism as
-the comparators' delay, in the one block that still has such edges.
+The whole-converter transient still stops now and then on 'timestep too small' (design
+review R12): one offset sample in each CI run (sample 5 in this one, at 2.2 us). The event
+is now known (doc/failures.md, Whole converter): in the first step after a clock corner whose
+ramp end ngspice did not set as a breakpoint, or while a buffer squares the clock
+generator's RC ramp, the Newton iterates of the kit's PSP103 (no voltage limiting) leave the
+rails, and every retry starts from them. A bench clock from a bridge removes the first; the
+second needs a clock generator without slow ramps, which was not made within the CPU
+budget. The offset row stays on the pending list.
 
 ## The drawn MDAC core
 

@@ -352,21 +352,24 @@ design failures record (doc/failures.md):
   has no top-level layout, no area and no extraction of its own.
 - The drawn core: the OTA's L = 6 um mirror family is mirrored by rows, not interdigitated;
   antenna and density rules were not run.
-- Offset: one of the 20 mismatch samples (sample 9) stops on 'timestep too small' in the
-  first step after a rising clock edge, so the row has no CI figure for it (doc/failures.md,
-  One offset sample still stops); the 19 that ran met the row.
+- Offset: one of the 20 mismatch samples (sample 5 in the CI run of 9a755fc) stops on
+  'timestep too small' in the first step after a rising clock edge, so the row has no CI
+  figure for it (doc/failures.md, One offset sample still stops, and Fourth attempt); the
+  19 that ran met the row, worst 0.246 LSB.
 - The clock's non-overlap on the extracted core is 3.86 ns at ff_hot, under the plan's
   4 ns; the codes are right at every corner with it.
 - Level zero over mismatch: the upper comparator's level zero lies outside 0 +- 10 mV in 6
   of 20 samples at tt (worst -15.75 mV, 0.027 LSB at the input; doc/crossings.md).
-- Run time: a conversion costs about 60 CPU-s at tt in CI against the aim of 40.
+- Run time: a conversion costs about 50 CPU-s at tt (156,860 Newton iterations for ten)
+  against the aim of 40, and more on a loaded machine.
 - Noise is an estimate: ngspice has no periodic noise analysis and its devices are silent
   in transient, so the input-referred noise is from the OTA's .noise and kT/C, and the
   model adds it as Gaussian noise.
 - Linearity, spectrum and SNDR (sections 6, 7, 10) are from the model alone; no ramp or
-  sine has been converted on transistors. The model's own rows (model_agreement,
-  no_missing_codes, sndr) count only from a CI run of the model bench; until then they
-  stand in the pending list below, and sections 6 and 7 cite the records run.
+  sine has been converted on transistors. The model is held to the transistors on the ten
+  DC points only (model_agreement); at ff_hot the transistors read code 508's centre as
+  509 and the model 508, a whole-converter gain error of about 0.17 % that the model's block
+  parameters do not carry (doc/failures.md, dc_edges).
 - The power by block (section 8) is one design run at tt, outside CI.
 - At the end of phase B the comparators' input capacitors meet VCM while the tracking
   switches are still opening; that load on OUT and VIN for the drivers' delay is not

@@ -176,6 +176,34 @@ them (bench, corner, schematic unless said).
   13 ps later, the d_cosim delay 0.31 ns and rshunt 1e15; pausing the run at 2.19 us and
   resuming also runs through. None of these removes a cause, and none is adopted: the row
   stays on the pending list with 19 samples met and this sample's figure from the 2 ns run.
+- **Fourth attempt on the stops: the event found, no mend adopted (open).** In the CI run of
+  9a755fc (the converter's rows on the core's extraction) offset sample 5 stopped at 2.2 us,
+  again at a rising CLK corner. Read on a copy of a like case (the fault variant that
+  stopped at 12.2 us at tt; every node of the failing step logged through a wrapper of the
+  kit's compiled PSP103 that reports any evaluation outside +-3 V or with a NaN, diagnosis
+  only): the last accepted point is the CLK corner itself, after 10 ns steps with the circuit
+  quiet (no node moved more than 0.11 mV in the last step); the next step is 1 ns, 0.1 of the
+  step before, and holds the whole 0.5 ns CLK ramp, whose end ngspice did not set as a
+  breakpoint here (a six-element deck with an adc_bridge kept it; why the converter's deck
+  loses it is not traced). Inside that one step the clock generator's input buffer, its
+  inverter and NORs and the switch drivers' CK-gated NAND3 all switch in one solve; PSP103
+  has no voltage limiting, and the Newton iterates left the rails (the input buffer's inner
+  node at -4.5 V in the second iteration, VDD's iterate at -1.1e6 V after about 50), NaNs
+  followed, and each retry at a smaller step started from the run-off iterate, so the run
+  never recovered. Tried: (a) the benches' CLK made by a dac_bridge (0.5 ns ramps, timed by a
+  square pulse through an adc_bridge), whose ramp ngspice brackets with breakpoints: sample
+  5's deck from that CI run then ran through (e = +0.1164 LSB by the deck's arithmetic,
+  confirming codes 256 and 255, 343 CPU-s on a loaded machine, 2026-12-25); but the ten-input
+  run at ss_cold with it stopped at 8.408 us, where the buf_1 that squares the clock
+  generator's non-overlap RC node had its output iterate at -3.5 V (the RC mechanism above).
+  (b) with (a), the clock generator with twelve kit delay cells in place of each RC: no stop
+  in the first 33 CPU-minutes of each of the three corners' ten-input runs, but none had
+  finished by then, where the runs with the RCs on the same loaded machine (the CI run of
+  9a755fc, side by side) took 21 to 23 CPU-minutes; they were stopped and not adopted.
+  Neither is adopted: (a) alone moves a stop into the dc_codes row,
+  (b) puts the CI beyond its CPU budget. The mend that follows from the reading is a clock
+  generator whose non-overlap delay has neither slow ramps nor many stages, with the bench
+  clock from a bridge; not made.
 - **Power bench at reltol 1e-3: stopped in the supply ramp.** The power bench is the longest
   of CI (24 min at tt on the loaded machine, CI of 6a00a12); with the converter decks'
   reltol 1e-3 in place of the configuration's 1e-4 it stopped at 67.7 ns, 'trouble with node
@@ -539,6 +567,17 @@ held-residue sources (an integrator on 1e9 F, still at every ac frequency, limit
   capacitors of 2 um x 1 um (levels +-77 mV, below the redundancy's 0 once moved 100 mV
   down; 33 missing codes in the model), whose ten-input runs went through at all three
   corners (signoff sim on a patched copy, 2026-12-25).
+
+- **A schematic fault with the core drawn: no catch, an error.** In the CI run of 9a755fc
+  the fault crossed_sampling_straight (set B's crossed sampling switches typed out straight
+  in the schematic) gave no figure: with the converter's rows on the core's extraction,
+  signoff found the extraction no longer an extraction of the patched schematic and ran no
+  mdac_gain, so nothing went from pass to fail. The same slip patched into the layout
+  script as well (the switch table of layout/mdac_sw.tcl) left the four switches' outputs
+  open, since OUTP's bus segment does not reach those columns (LVS failed). Fix: the fault
+  moves to the drawn core's configuration (signoff/mdac_core.toml) as the schematic slip it
+  is, caught by LVS; the two circuit faults of the converter are bias_no_startup and
+  threshold_cap_short.
 
 ## Drawn MDAC core (layout/)
 
