@@ -105,15 +105,15 @@ otherwise); "crossings" and "mismatch" are the runs recorded in ``doc/crossings.
      - medium
      - 25 % headroom; each bench's measured CPU time at ss_cold in the README; the benches and faults at most 12,000 CPU-s.
      - README table of CPU-s at ss_cold; CI wall time from .ci/run.
-     - met: CI took 19.8 min and 6,975 CPU-s (.ci/run, 8 cores; with the drawn core's sign-off), within 30 min and 12,000 CPU-s; 21.9 min and 8,433 CPU-s after the power deck started from the operating point at reltol 1e-3 (CI of b798c06); before, 36.5 min and 8,925 CPU-s (CI of 6a00a12) and 57.5 min and 15,622 CPU-s (CI of 3995e79)
-     - CI of commits feccc78 and b798c06
+     - not met for time: with the core's extraction in the converter's rows, the model bench (ten converter conversions a corner, again for its fault) and the flow, CI took 64.5 min and 11,701 CPU-s (.ci/run, 8 cores), within 12,000 CPU-s by 2.5 % and over 30 min (listed open as ci_time); before them 19.8 min and 6,975 CPU-s (CI of feccc78), 21.9 min and 8,433 CPU-s (b798c06), 36.5 min and 8,925 CPU-s (6a00a12), 57.5 min and 15,622 CPU-s (3995e79)
+     - CI of commits 99d6eb1, feccc78 and b798c06
    * - R12
      - The whole-converter transient costs about 85 CPU-s a conversion at tt and stops on 'timestep too small' for inputs away from the code centres (6 of 9 runs over three corners).
      - high
      - The stops fell where a slow edge was squared by a high-gain stage inside one long time step: the comparators' own latch-clock delay (RC-loaded inverters). The comparators now redistribute on PH_B_N and fire on PH_A, with no delay of their own, and the configuration sets xtrtol 7 again (about half the Newton iterations). Before that, a tail bleeder in the comparator (the tail node floated in reset) and the bridges of the switch drivers confined by CK; the offset read from the residue in one run of three conversions. One offset sample still stops, at a clock edge in a quiet stretch, cause open (doc/failures.md).
      - dc_edges at three corners with no run stopping; CPU-s a conversion by rusage (doc/failures.md); the offset bench at three conversions a sample; CI wall time.
      - dc_codes 0 / 0 / 0 (tt / ss_cold / ff_hot) and dc_edges at the three corners with no stop; the two-conversion run at the four crossings with no stop; 19 of 20 offset samples, sample 14 stopped at 2.2 us in the CI runs of 6a00a12 and b798c06 and sample 9 at 11.0 us in those of c67ab6b and feccc78, each in the first step after a rising CLK edge (offset row open after three recorded attempts; sample 14 -0.02848 LSB with a 2 ns step limit, outside CI); dc_codes 151,825 Newton iterations at tt against 316,500 with trtol 1, 596 CPU-s in the CI of feccc78 (59.6 a conversion; aim 40, open)
-     - CI of commits 6a00a12, b798c06 and feccc78; design: dc_edges and crossings on the circuit of 6a00a12, 2026-12-25
+     - CI of commits 6a00a12, b798c06 and feccc78; design: dc_edges and crossings on the circuit of 6a00a12, 2026-12-25. On the core's extraction (CI of 99d6eb1): dc_codes 0 / 0 / 1 LSB, no stop in dc_codes or the model bench's ten points at any corner, offset sample 5 stopped at 2.2 us; its event read through PSP103's evaluations (Newton iterates off the rails in the first step after a clock corner whose ramp end was no breakpoint; retries start from them); a bench clock from a bridge removed that stop but moved one into dc_codes at ss_cold, a delay-cell clock generator cost over 1.5 times the CPU (doc/failures.md, Fourth attempt); 99 CPU-s a conversion at tt with eight runs side by side, 50 with three
    * - R13
      - mdac_gain and loop fed the OTA an ideal 10 uA at every corner, where the bias block gives 6.9 uA at ss_cold and 15.2 uA at ff_hot.
      - high
@@ -141,7 +141,7 @@ otherwise); "crossings" and "mismatch" are the runs recorded in ``doc/crossings.
      - A full ring of 20 dummy units around the 4 x 4 active core; each capacitor's two units point-symmetric about the centre and each summing node's four units in one class of core position (equal edge exposure); summing-node wires on TopMetal2 over the units' own plates, a VSS Metal3 line between the summing and OUT sides of the switches; the idle switches' own OUT-to-summing-node coupling (0.61 fF, -0.24 % gain) cancelled by two off switches drawn alike (layout/cap_array.tcl, layout/mdac_sw.tcl).
      - mdac_gain_drawn on the extracted core at three corners, each set's gain printed; the summing-node-to-OUT capacitance from the extraction (benches/sum_out_cap.tcl).
      - met: 0.01421 / 0.00641 / 0.03417 % (tt / ss_cold / ff_hot) on the merged extraction; summing node to OUT 0.63 fF per idle switch and its cancelling twin, 0.06 fF from the array's top plates (cpar_sum_out_ff 2.56 fF in all)
-     - CI of commit feccc78 (signoff run signoff/mdac_core.toml)
+     - CI of commits feccc78 and 99d6eb1 (signoff run signoff/mdac_core.toml; the same figures); since 3b8fc58 the converter's rows run on this extraction (dc_codes 0 / 0 / 1 LSB, mdac_gain 0.0148 / 0.0067 / 0.0347 %, offset within 0.246 LSB over 19 samples, CI of 99d6eb1)
    * - R17
      - The OTA's common-mode sense resistors are 1.9 mm rppd bars.
      - low

@@ -34,8 +34,10 @@ first cycle, so that the OTA's offset of the first cycle cancels against the oth
 
 ## Results
 
-From the CI run of commit 9a755fc (`.ci/run` on a clean clone, 2026-12-25, 8 cores; the
-machine also ran other simulations during it, see Bench run times). The converter's rows
+From the CI run of commit 99d6eb1 (`.ci/run` on a clean clone, 2026-12-25, 8 cores; exit 0,
+`signoff run signoff/adc.toml` SIGNOFF OPEN with the offset row on the pending list,
+`signoff run signoff/mdac_core.toml` SIGNOFF PASS). The CI run of 9a755fc gave the same
+figures for every row. The converter's rows
 are on the xschem leaf cells with the kit's junction areas and the MDAC core's extraction
 ("extracted core"); mdac_gain_drawn is the drawn core alone, extracted; the model rows are
 the real-number model with each corner's parameters from that corner's block runs, held to
@@ -49,7 +51,7 @@ signoff's (its table labels every converter row "schematic", as the other leaf c
 | offset: worst of 20 mismatch samples (offset_abs_lsb) | <= 0.5 LSB | 0.24623 over 19 samples (sample 14); sample 5 stopped | - | - | CI, offset, extracted core | open (pending): one sample has no figure in CI |
 | power while converting (power_mw) | <= 1.6 mW | 0.2562 | - | - | CI, power, extracted core | met |
 | mdac_gain: gain error, worst set and reading (gain_err_pct) | <= 0.1 % | 0.01484 | 0.00669 | 0.03467 | CI, mdac_gain, extracted core | met |
-| mdac_gain_drawn: the same, signoff/mdac_core.toml | <= 0.1 % | MDT | MDS | MDF | CI, mdac_core, extracted | met |
+| mdac_gain_drawn: the same, signoff/mdac_core.toml | <= 0.1 % | 0.01421 | 0.00641 | 0.03417 | CI, mdac_core, extracted | met |
 | loop_pm: amplify, hold and idle loops (dm_pm_deg) | >= 60 deg | 83.48 | 60.86 | 78.36 | CI, loop, extracted core | met (the idle loop at ss_cold is the worst) |
 | cm_loop_pm: CMFB loop (cm_pm_deg) | >= 45 deg | 70.40 | 64.01 | 67.63 | CI, loop, extracted core | met |
 | bias_startup: settling after the supply ramps (settle_us) | <= 10 us | 0.061 | 0.302 | 0 | CI, startup | met |
@@ -64,10 +66,11 @@ signoff's (its table labels every converter row "schematic", as the other leaf c
 | design: OTA DC gain over +-0.32 V a side (gain_db_min) | budget >= 80 dB | 86.97 | 87.04 | 83.57 | sim, ota_gain, 2026-12-25, the OTA with rhigh | met |
 | design: comparator levels, level zero (mV) | budget: error <= 50 mV; 0 +- 10 mV | +-149.75, 0.25 | +150.75 / -150.25, -0.25 | +-149.75, 0.25 | sim, comparator_levels and the model bench's block runs, 2026-12-25 | met |
 
-The planted faults (five): bias_no_startup (caught by bias_startup), crossed_sampling_straight
-(mdac_gain), threshold_cap_short (the comparators' threshold capacitors 2 um x 1 um, levels
-+-77 mV: no_missing_codes on the model), d2_not_negated (logic_bench) and, in the drawn core,
-cf_unit_on_cs_plate (LVS). FAULTS. The routed sequencer is 499 cells on a die of
+The planted faults (five), all caught in that run: bias_no_startup (by bias_startup),
+threshold_cap_short (the comparators' threshold capacitors 2 um x 1 um, levels +-77 mV: by
+no_missing_codes on the model), d2_not_negated (by logic_bench) and, in the drawn core,
+cf_unit_on_cs_plate and crossed_sampling_straight (set B's crossed sampling switches typed
+out straight in the schematic after the core was drawn), both by LVS. The routed sequencer is 499 cells on a die of
 28,104.8 um2 (core 16,965 um2), its flow about 2 minutes on three threads.
 
 The model's parameters at each corner are in its run logs (build/signoff/adc/spec/model/
@@ -162,19 +165,22 @@ runs `make test` with an empty HOME and prints `signoff/pending`.
 
 ## Bench run times
 
-The CI run of feccc78 (8 cores, empty HOME): `.ci/run` took 19.8 min wall and 6,975 CPU-s
-(`/usr/bin/time`), within CI's aim of 30 min and the budget of 12,000 CPU-s for the benches
-and faults (on a 2-core machine about 60 min). Of it (ngspice's analysis time): dc_codes
-596 CPU-s at tt, 549 at ss_cold and 615 at ff_hot (59.6, 54.9 and 61.5 a conversion, against
-the aim of 40: the pending row run_time; the same 151,825 Newton iterations at tt as the
-circuit of b798c06 took 773 CPU-s, so the machine's time an iteration varied again); the
-offset bench 188 to 194 CPU-s a sample (three conversions), 19 samples and one that
-stopped; the power bench 440 CPU-s (4.95 us from the operating point at reltol 1e-3); the
-drawn core's sign-off (DRC, LVS, extraction, three gain runs, its fault) about 100 s; the
-three faults 75 s. CPU-s a bench at ss_cold from `signoff sim` on a shared 8-core machine
-(working tree of 2026-12-24): mdac_gain 97, loop 118, ota_gain 2.4, startup 78. The table of
-CPU-s against each change is in doc/failures.md (Whole converter). Earlier CI runs: b798c06,
-21.9 min and 8,433 CPU-s; 6a00a12, 36.5 min and 8,925 CPU-s.
+The CI run of 99d6eb1 (8 cores, empty HOME, nothing else running): `.ci/run` took 64.5 min
+wall and 11,701 CPU-s (`/usr/bin/time`): over CI's aim of 30 min, and within the budget of
+12,000 CPU-s for the benches and faults by 2.5 % (signoff/pending, ci_time). The CI run of 9a755fc, with other simulations on the
+machine beside it, took 77 min and 11,867 CPU-s. Of the clean run (ngspice's analysis time):
+dc_codes 989 / 913 / 1,012 CPU-s at tt / ss_cold / ff_hot (156,860 Newton iterations at
+tt, 99 CPU-s a conversion); the offset bench 307 CPU-s a sample on average (three
+conversions), 19 samples and one that stopped; the model bench about 1,070 CPU-s a corner
+(block runs 140 to 155 CPU-s, its ten-point converter run 865 to 929), once more for the
+fault threshold_cap_short; the power bench 652 CPU-s; the flow about 160 CPU-s; the logic
+bench 2 CPU-s. With eight runs side by side a Newton iteration of the converter costs about
+twice what it does with three: dc_codes at tt took 502 CPU-s for the same 156,860
+iterations in a `signoff sim` run beside two others (2026-12-25), so on a 2-core machine
+the benches and faults take about half these CPU-s (an estimate from that ratio, not a run
+on such a machine). The table of CPU-s against each change is in doc/failures.md (Whole
+converter). Earlier CI runs: feccc78, 19.8 min and 6,975 CPU-s (the core's schematic, no
+model bench); b798c06, 21.9 min and 8,433 CPU-s.
 
 ## Layout of the repository
 
