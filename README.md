@@ -125,10 +125,10 @@ is 0.63 fF across each idle switch and its twin and 0.06 fF from the array's top
 runs in `make test`; the planted layout fault (one Cf unit on Cs's plate) is caught by LVS.
 
 The converter's rows (dc_codes, offset, power, mdac_gain, loop_pm, cm_loop_pm) run on this
-extraction (signoff/adc.toml gives the core its layout and extracted netlist). Before the CI
-run that follows, one bench at a time on it (signoff sim, 2026-12-25): dc_codes 0 / 0 / 1 LSB
-at tt / ss_cold / ff_hot, mdac_gain 0.0148 / 0.0067 / 0.0347 %, loop_pm 83.48 / 60.86 /
-78.36 deg, cm_loop_pm 70.40 / 64.01 / 67.63 deg. To get there the clock generator's NOR
+extraction (signoff/adc.toml gives the core its layout and extracted netlist); their figures
+on it are in Results (CI of 99d6eb1): dc_codes 0 / 0 / 1 LSB at tt / ss_cold / ff_hot,
+mdac_gain 0.0148 / 0.0067 / 0.0347 %, loop_pm 83.48 / 60.86 / 78.36 deg, cm_loop_pm 70.40 /
+64.01 / 67.63 deg. To get there the clock generator's NOR
 outputs got buffers (the run at ss_cold stopped where a NOR's slow edge was squared) and the
 loop bench's DC servo a lower gain (doc/failures.md, Core and extraction).
 
