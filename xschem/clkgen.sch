@@ -116,4 +116,4 @@ C {lab_pin.sym} 440 -150 0 0 {name=l181 lab=aer}
 C {sg13g2_stdcells/sg13g2_buf_2.sym} 400 600 0 0 {name=x18 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 360 600 0 0 {name=l182 lab=ben}
 C {lab_pin.sym} 440 600 0 0 {name=l183 lab=ber}
-T {buffers of the NOR outputs: the NOR2_1 sees one gate, so its edge is sharp; the buf_2 drives the RC (5 kOhm into 200 fF) and the early buffers. With the NOR driving them itself its output crossed mid-swing slowly (0.38 to 0.68 V over the step where a converter run on the extracted core stopped at ss_cold, 28.8 us)} 300 -120 0 0 0.18 0.18 {}
+T {x17, x18: buffers of the NOR outputs: the NOR2_1 sees one gate, so its edge is sharp; the buf_2 drives the RC (5 kOhm into 200 fF) and the early buffers. With the NOR driving them itself its output crossed mid-swing slowly (0.38 to 0.68 V over the step where a converter run on the extracted core stopped at ss_cold, 28.8 us)} 300 -120 0 0 0.18 0.18 {}

@@ -155,7 +155,8 @@ signoff/adc.toml dc_edges --corner tt`), and the datasheet's generated sections 
 run (`tclsh doc/datasheet.tcl "CI of commit ..."`).
 
 Tools the project needs: the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), ngspice
-45 with d_cosim, xschem, Icarus Verilog, Yosys with read_slang, Magic and Netgen, a Python
+45 with d_cosim, xschem, Icarus Verilog 13 (the model's SystemVerilog does not compile with Icarus 12), Yosys with
+read_slang, Magic and Netgen, a Python
 with KLayout's module in `PYTHON_EXE`, OpenROAD with OpenROAD-flow-scripts in `FLOW_HOME`,
 tclsh with tcllib, and the sign-off tool `signoff`.
 `signoff run signoff/adc.toml` judges the converter against the specification's rows and
@@ -174,11 +175,11 @@ tt, 99 CPU-s a conversion); the offset bench 307 CPU-s a sample on average (thre
 conversions), 19 samples and one that stopped; the model bench about 1,070 CPU-s a corner
 (block runs 140 to 155 CPU-s, its ten-point converter run 865 to 929), once more for the
 fault threshold_cap_short; the power bench 652 CPU-s; the flow about 160 CPU-s; the logic
-bench 2 CPU-s. With eight runs side by side a Newton iteration of the converter costs about
-twice what it does with three: dc_codes at tt took 502 CPU-s for the same 156,860
-iterations in a `signoff sim` run beside two others (2026-12-25), so on a 2-core machine
-the benches and faults take about half these CPU-s (an estimate from that ratio, not a run
-on such a machine). The table of CPU-s against each change is in doc/failures.md (Whole
+bench 2 CPU-s. The time a Newton iteration takes varies with the machine's load and from run
+to run: dc_codes at tt took 502 CPU-s for the same 156,860 iterations in a `signoff sim` run
+beside two others (2026-12-25), 989 in this CI run and 1,355 in the loaded one of 9a755fc;
+earlier, one run alone on the machine was slower than the same run in CI (doc/failures.md,
+cost a conversion). No run on a 2-core machine was made. The table of CPU-s against each change is in doc/failures.md (Whole
 converter). Earlier CI runs: feccc78, 19.8 min and 6,975 CPU-s (the core's schematic, no
 model bench); b798c06, 21.9 min and 8,433 CPU-s.
 

@@ -242,6 +242,9 @@ them (bench, corner, schematic unless said).
 | commit b798c06 (the same circuit), in CI (8 runs at once) | dc_codes tt / ss_cold / ff_hot | 773 / 699 / 818 | 77.3 / 69.9 / 81.8 | 151,660 / 140,173 / 158,397 |
 | commit feccc78 (rhigh, the idle switches' off twins), in CI (8 runs at once) | dc_codes tt / ss_cold / ff_hot | 596 / 549 / 615 | 59.6 / 54.9 / 61.5 | 151,825 / 140,406 / 158,441 |
 | the drawn core's merged extraction in place of its schematic, signoff sim (3 runs at once) | dc_codes tt / ff_hot | 569 / 582 | 56.9 / 58.2 | 146,584 / 150,434 |
+| commit 3b8fc58 (the extraction in the converter's rows, the clock generator's NORs buffered), signoff sim (3 runs at once; ngspice's elapsed time) | dc_codes tt / ss_cold / ff_hot | 502 / 469 / 516 | 50.2 / 46.9 / 51.6 | 156,860 / 147,007 / 159,876 |
+| commit 9a755fc, in CI with other simulations on the machine (up to 27 ngspice runs on 8 cores) | dc_codes tt / ss_cold / ff_hot | 1355 / 1284 / 1367 | 135.5 / 128.4 / 136.7 | 156,860 / 147,007 / 159,876 |
+| commit 99d6eb1 (the same circuit), in CI (8 runs at once, nothing else) | dc_codes tt / ss_cold / ff_hot | 989 / 913 / 1012 | 98.9 / 91.3 / 101.2 | 156,860 / 147,007 / 159,876 |
 
   xtrtol 7 is the one large lever: with the comparators' delay chain gone (above) the
   converter runs take it without stopping, and a ten-conversion run needs 2.09 times fewer
