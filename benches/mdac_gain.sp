@@ -1,20 +1,25 @@
 * Tolvern -- mdac_gain: gain of the MDAC core's two capacitor sets, fitted over the full residue range
 * mdac_core on transistors, biased from the bias block, VCM/VCMI/VCMO from cmref, its switch
 * gates from kit cells as in swdrv; set A from the unity-gain idle into 1B, set B through the
-* crossed cycle-2 transfer from +-0.58 V held (Design review of the Tolvern plan, R1, R2, R5,
-* R13). Figures (benches/gain_fit.ctl): gain_err_pct (worst set and reading, % of 2), gain_a,
-* gain_b, fit_resid_pct, cycle1_offset_mv, each fit's gain and offset; iota_ua.
-* Conversions: nshort short ones (cycles 9B to 3A: the gain points of both sets), then nfull
-* full ones (9B to 8A: the cycles 3 to 7 the cycle-1 offset is judged against); each skips
-* from its last phase A to the next 9B, out of a hold into the idle, as the converter does.
-* Inputs: vin0 and vin3, the centres of codes 508 and 3 (cycle-1 residues of about +-0.58 V for
-* set B's crossed transfer); vin1 (d1 = -1) and vin2 (d1 = 0) fill the range of both sets.
+* crossed cycle-2 transfer from about +-0.56 V held, and each set sampling OUT straight in cycles 3 to
+* 8 (Design review of the Tolvern plan, R1, R2, R5, R13). Figures (benches/gain_fit.ctl):
+* gain_err_pct (worst transfer and reading, % of 2), gain_a, gain_b, fit_resid_pct,
+* cycle1_offset_mv, each fit's gain and offset; iota_ua.
+* Conversions: nshort short ones (cycles 9B to 3A: gain points of cycles 1 and 2), then nfull
+* full ones (9B to 9A: cycles 1 to 8, of which 3 to 8 sample OUT straight); each skips from its
+* last phase A to the next 9B, out of a hold into the idle, as the converter does.
+* Inputs: vin0 (short; d1 = 0) and the full conversions' vin1, vin2 (cycle-1 residues of
+* about -+0.56 V for set B's crossed transfer) and vin3. Their residues (ideal comparators at
+* +-Vref/4, each reading at least 20 mV from a comparator level) give each set nine samples of
+* OUT taken straight: set A -0.53 to +0.53 V, set B -0.46 to +0.46 V, most of them within
+* 0.13 V of zero and digit-0 samples on both sides of it (set A -0.09, -0.06, +0.06, +0.13 V;
+* set B -0.13, -0.13, -0.03, +0.03, +0.13 V), where a sample taken from an output whose common mode still moves is
+* worst: the sampling switches' on-resistance differs most between the sides there.
 
 .param tcyc=400n t0=200n
 .param vrefpv=0.9 vrefnv=0.3 vcmv=0.6
-.param lsb={1.2/512}
-.param vin0={-0.6+508.5*lsb} vin1=-0.23 vin2=0.113 vin3={-0.6+3.5*lsb}
-.param nshort=3 nfull=1 nlast=7
+.param vin0=0.113 vin1=0.58226 vin2=-0.58224 vin3=-0.18183
+.param nshort=1 nfull=3 nlast=8
 .param nconv={nshort+nfull}
 .csparam nconv={nconv} nfull={nfull} nlast={nlast} t0c={t0} tcycc={tcyc} tholdc=200n
 * the last hold reading: slot nlast+1 of the last conversion, 200 ns in
@@ -40,10 +45,12 @@ Xbias vdd 0 iota bias
 Viota iota ibias 0
 
 * input: differential about VCM's nominal 0.6 V, each side behind 100 ohm; input k from
-* 100 ns into slot 1 of conversion k-1 (slot 4 (k-1) + 1)
+* 100 ns into slot 1 of conversion k-1 (conversion k starts at slot 4 k while short, then
+* every nlast + 2 slots)
 .param ta={t0 + tcyc + 100n}
+.param tb={ta + 4*tcyc} tc3={tb + (nlast+2)*tcyc}
 Vid vid 0 pwl(0 {vin0} {ta} {vin0} {ta+5n} {vin1}
-+ {ta+4*tcyc} {vin1} {ta+4*tcyc+5n} {vin2} {ta+8*tcyc} {vin2} {ta+8*tcyc+5n} {vin3})
++ {tb} {vin1} {tb+5n} {vin2} {tc3} {vin2} {tc3+5n} {vin3})
 Bvp vinp_s 0 v=vcmv+0.5*v(vid)
 Bvn vinn_s 0 v=vcmv-0.5*v(vid)
 Rinp vinp_s vinp 100
@@ -78,7 +85,7 @@ Bpbe pbe 0 v=v(phbe)/vdd
 * corners of the PH_A source, so the solver has a time point at each step of a control.
 * cycle counters: cb, the converter cycle whose phase-B controls are in force; ca, the same
 * for phase A. slotc(n, ph) is the cycle of slot n in phase A (ph = 0) or B (ph = 1): a short
-* conversion's slots are cycles 0, 1, 2 and (3A, 9B); a full one's 0 .. 7 and (8A, 9B).
+* conversion's slots are cycles 0, 1, 2 and (3A, 9B); a full one's 0 .. 8 and (9A, 9B).
 * Node values are compared with a 0.5 margin, never exactly.
 .func is(c,a) = {abs(c - a) < 0.5 ? 1 : 0}
 .func odd7(c) = {max(max(is(c,1), is(c,3)), max(is(c,5), is(c,7)))}

@@ -20,7 +20,9 @@ proc digit {r vref} {
 # The synthetic readings of a model (a dict):
 #   vins      inputs, one a conversion; nfull, nlast as the bench's csparams
 #   sa_end sa_hold sb_end sb_hold   slopes of set A (cycle 1) and set B (cycle 2), each
-#             reading; the later cycles of a set use its hold slope at both readings
+#             reading
+#   sa_str sb_str   slopes of set A and set B in the later cycles (sampling OUT straight), at
+#             both readings; without them a set's hold slope
 #   oa1 ob2 oa ob   offsets (V): set A cycle 1, set B cycle 2, set A later, set B later
 #   vref      the reference difference (0.9 - 0.3 V)
 #   bump      {k i dv}: add dv to both readings of amplification i of conversion k
@@ -45,10 +47,12 @@ proc model_chain {m} {
                 set end [expr {[dict get $m sb_end]*$id + [dict get $m ob2]}]
                 set hold [expr {[dict get $m sb_hold]*$id + [dict get $m ob2]}]
             } elseif {$i % 2} {
-                set end [expr {[dict get $m sa_hold]*$id + [dict get $m oa]}]
+                set sl [expr {[dict exists $m sa_str] ? [dict get $m sa_str] : [dict get $m sa_hold]}]
+                set end [expr {$sl*$id + [dict get $m oa]}]
                 set hold $end
             } else {
-                set end [expr {[dict get $m sb_hold]*$id + [dict get $m ob]}]
+                set sl [expr {[dict exists $m sb_str] ? [dict get $m sb_str] : [dict get $m sb_hold]}]
+                set end [expr {$sl*$id + [dict get $m ob]}]
                 set hold $end
             }
             if {[dict exists $m bump] && [lrange [dict get $m bump] 0 1] eq [list $k $i]} {
@@ -163,20 +167,51 @@ proc lsq {pts} {
 
 proc near {a b tol} {return [expr {abs($a - $b) <= $tol}]}
 
-set base [dict create vins {-0.5918 -0.23 0.113 0.41} nfull 1 nlast 5 vref 0.6 \
+# the bench's own inputs and conversions: one short, three full ones to cycle 8
+set base [dict create vins {0.113 0.58226 -0.58224 -0.18183} nfull 3 nlast 8 vref 0.6 \
     sa_end 0.999 sa_hold 0.999 sb_end 1.0005 sb_hold 1.0005 \
     oa1 0.3e-3 ob2 -0.2e-3 oa 0.1e-3 ob -0.4e-3]
 
 test gain-known {known slopes and offsets give the known gains, offsets and cycle-1 offset} -body {
     set r [run_gain [gain_deck $base]]
-    # cycles 3, 4, 5 of the full conversion: set A twice (0.1 mV), set B once (-0.4 mV)
-    set c1 [expr {0.3 - (2*0.1 - 0.4)/3.0}]
+    # cycles 3 to 8 of the three full conversions: set A (0.1 mV) and set B (-0.4 mV) alike
+    set c1 [expr {0.3 - (0.1 - 0.4)/2.0}]
     list [near [dict get $r gain_a] 1.998 1e-5] [near [dict get $r gain_b] 2.001 1e-5] \
         [near [dict get $r gain_err_pct] 0.1 1e-3] \
         [near [dict get $r offset_a1_end_mv] 0.3 1e-3] [near [dict get $r offset_b2_hold_mv] -0.2 1e-3] \
+        [near [dict get $r gain_as_end] 1.998 1e-5] [near [dict get $r gain_bs_hold] 2.001 1e-5] \
+        [near [dict get $r offset_as_hold_mv] 0.1 1e-3] [near [dict get $r offset_bs_end_mv] -0.4 1e-3] \
+        [dict get $r points_as] [dict get $r points_bs] \
         [near [dict get $r cycle1_offset_mv] $c1 1e-3] [expr {[dict get $r fit_resid_pct] < 1e-4}] \
         [dict get $r unread_values] [dict get $r garbled_digits]
-} -result {1 1 1 1 1 1 1 0 0}
+} -result {1 1 1 1 1 1 1 1 1 9 9 1 1 0 0}
+
+test gain-straight-worse {set A's straight transfer worse than its cycle 1: it counts} -body {
+    set m [dict merge $base {sa_end 0.9996 sa_hold 0.9996 sa_str 0.9985}]
+    set r [run_gain [gain_deck $m]]
+    list [near [dict get $r gain_err_pct] 0.15 1e-3] [near [dict get $r gain_a] 1.997 1e-5] \
+        [near [dict get $r gain_as_end] 1.997 1e-5] [near [dict get $r gain_a1_end] 1.9992 1e-5]
+} -result {1 1 1 1}
+
+test gain-cycle1-worse {set A's cycle 1 worse than its straight transfer: it counts} -body {
+    set m [dict merge $base {sa_end 0.9985 sa_hold 0.9985 sa_str 0.9996}]
+    set r [run_gain [gain_deck $m]]
+    list [near [dict get $r gain_err_pct] 0.15 1e-3] [near [dict get $r gain_a] 1.997 1e-5] \
+        [near [dict get $r gain_as_hold] 1.9992 1e-5]
+} -result {1 1 1}
+
+test gain-straight-b-above {set B's straight transfer above 2, the worst: it counts as set B} -body {
+    set m [dict merge $base {sb_str 1.0013}]
+    set r [run_gain [gain_deck $m]]
+    list [near [dict get $r gain_err_pct] 0.13 1e-3] [near [dict get $r gain_b] 2.0026 1e-5] \
+        [near [dict get $r gain_a] 1.998 1e-5]
+} -result {1 1 1}
+
+test gain-no-straight {full conversions read to cycle 3 only: set B has no straight points, no gain} -body {
+    set m [dict merge $base {nlast 3}]
+    set r [run_gain [gain_deck $m]]
+    list [dict exists $r gain_err_pct] [dict exists $r gain_b] [dict get $r unread_values]
+} -result {0 0 0}
 
 test gain-set-b-worse {set B the worse set: its error counts} -body {
     set m [dict merge $base {sa_end 0.9996 sa_hold 0.9996 sb_end 1.0012 sb_hold 1.0012}]
@@ -205,7 +240,7 @@ test gain-above-two {a gain above 2 is an error of the same size} -body {
 } -result {1 1}
 
 test gain-residual {one point off by 1.2 mV: the fit and its residual as a least squares apart} -body {
-    set m [dict merge $base {bump {2 1 1.2e-3}}]
+    set m [dict merge $base {bump {0 1 1.2e-3}}]
     set r [run_gain [gain_deck $m]]
     set pts {}
     foreach a [model_chain $m] {
