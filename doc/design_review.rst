@@ -6,7 +6,8 @@ the fix or the reason for none, the test or run that covers it, its result and t
 that made it. The findings are those of the Design review of the Tolvern plan (R1 to R11,
 by reading the plan before any circuit existed), of its review of the first landing (R12
 to R19, a reading of the landed schematics with runs of the project's benches), and of a
-second reading of the plan and the specification (case C1). The converter's runs are on the
+second reading of the plan and the specification (case C1) and of a whole-converter run on the
+extracted core (case C2). The converter's runs are on the
 xschem leaf cells with the kit's junction areas and, since commit 3b8fc58, the MDAC core's
 extraction (before it, the core's schematic with estimated wire loads); each row names its
 run.
@@ -170,3 +171,10 @@ otherwise); "crossings" and "mismatch" are the runs recorded in ``doc/crossings.
      - startup at every corner; the fault bias_no_startup (the starter's drain label slipped to VSS) must fail the row bias_startup.
      - settle_us 0.061 / 0.303 / 0 us at tt / ss_cold / ff_hot (limit 10), every current in its window; the planted fault bias_no_startup fails the row
      - design: signoff sim startup, 2026-12-24; CI of commit 3995e79
+   * - C2
+     - Straight transfers unfitted; set A's missed 0.1 % at ss_cold.
+     - high
+     - Bench fits them; VSS track shields the CMFB from PH_B.
+     - mdac_gain, mdac_gain_drawn
+     - 0.11545 % before; 0.0259 % at ss_cold after, met everywhere
+     - design: signoff sim, 2026-12-25

@@ -266,6 +266,11 @@ set YVN2T [expr {[lindex $YB 3] + 5.08}]
 VW metal2 $XC [expr {[lindex $YB 0] + 5.59}] [expr {[lindex $YB 3] + 5.59}] 0.3
 STK $XC $YVN2T 2 4
 
+# the channel's Metal3 tracks between row C and row D1 (listed in the channel section)
+set YK {}
+for {set k 0} {$k <= 11} {incr k} { lappend YK [expr {36.4 + 0.72 * $k}] }
+proc K {k} { global YK; return [lindex $YK $k] }
+
 # ---------------------------------------------------------------- NMOS row C
 # pair: dummy, M1P, M1N, M1N, M1P, dummy (common centroid); cascodes interdigitated
 # (M2P, M2N alternating, mirrored); MB, MSXP, M0, MCP to the left; MSD, MSXN, MC1, MC2 right.
@@ -314,9 +319,9 @@ strap M1N_a t [G M1N_a 0] [G M1N_b 0]
 set XINN 81.8
 R metal1 80.85 $D(M1N_a,gt) 81.15 [expr {$D(M1N_a,gt) + 0.55}]
 V 1 81.0 [expr {$D(M1N_a,gt) + 0.4}]
-VW metal2 81.0 [expr {$D(M1N_a,gt) + 0.4}] 42.0 0.2
-V 2 81.0 42.0
-M3 42.0 81.0 $XINN
+VW metal2 81.0 [expr {$D(M1N_a,gt) + 0.4}] [K 8] 0.2
+V 2 81.0 [K 8]
+M3 [K 8] 81.0 $XINN
 M3 $YTAIL [S MB 0] [S M1P_b 0]
 sd MB 0 $YTAIL
 # cascodes: left group sources strip 0, drains strip 1; right group mirrored
@@ -378,9 +383,6 @@ STK [G MC1 0] $D(MC1,gt) 1 4
 STK [G MC2 0] $D(MC2,gt) 1 4
 
 # ---------------------------------------------------------------- channel between C and D1
-set YK {}
-for {set k 0} {$k <= 10} {incr k} { lappend YK [expr {36.4 + 0.8 * $k}] }
-proc K {k} { global YK; return [lindex $YK $k] }
 set YD1 45.6
 set YD2 53.54
 
@@ -404,7 +406,7 @@ proc tgate {name xn a b ph} {
     pad ${name}n b
     pad ${name}p t
     set kn [expr {$ph eq "A" ? 0 : 1}]
-    set kp [expr {$ph eq "A" ? 9 : 10}]
+    set kp [expr {$ph eq "A" ? 10 : 11}]
     V 1 $xg $yn
     VW metal2 $xg $yn [K $kn] 0.2
     V 2 $xg [K $kn]
@@ -414,10 +416,14 @@ proc tgate {name xn a b ph} {
     V 2 [S ${name}n 0] [K $a]
     V 2 [S ${name}n 1] [K $b]
 }
-# channel tracks: 0 PH_A, 1 PH_B, 2 SA2, 3 SB2, 4 CMS, 5 VCMO, 6 SAP1/LD/SAN1,
-# 7 SBP1/SBN1, 8 OUTP/OUTN, 9 PH_A_N, 10 PH_B_N
-set tgl {{SAPO 6 8 A} {SAPR 6 5 B} {SBPO 7 8 B} {SBPR 7 5 A} {SACO 2 4 A} {SACR 2 5 B}}
-set tgr {{SANO 6 8 A} {SANR 6 5 B} {SBNO 7 8 B} {SBNR 7 5 A} {SBCO 3 4 B} {SBCR 3 5 A}}
+# channel tracks (0.72 um pitch): 0 PH_A, 1 PH_B, 2 VSS, 3 SA2, 4 SB2, 5 CMS, 6 VCMO,
+# 7 SAP1/LD/SAN1, 8 SBP1/INN/SBN1, 9 OUTP/OUTN, 10 PH_A_N, 11 PH_B_N.
+# Track 2 is a VSS shield between the phase lines and the switched caps' CMS-side plates: SA2
+# beside PH_B over 108 um took 10.4 fF, and each PH_B fall, while SA2 floats between its reset
+# and its connection to CMS, put about 11 fC on it; the CM loop then moved OUT's common mode
+# by about 30 mV in every phase A, still moving at the sampling edge (doc/failures.md).
+set tgl {{SAPO 7 9 A} {SAPR 7 6 B} {SBPO 8 9 B} {SBPR 8 6 A} {SACO 3 5 A} {SACR 3 6 B}}
+set tgr {{SANO 7 9 A} {SANR 7 6 B} {SBNO 8 9 B} {SBNR 8 6 A} {SBCO 4 5 B} {SBCR 4 6 A}}
 for {set k 0} {$k < 6} {incr k} {
     lassign [lindex $tgl $k] nm a b ph
     tgate $nm [expr {26.0 + 1.6 * $k}] $a $b $ph
@@ -426,27 +432,34 @@ for {set k 0} {$k < 6} {incr k} {
 }
 M3 [K 0] 25.2 136.4
 M3 [K 1] 26.6 134.8
-M3 [K 2] 16.0 146.0
-M3 [K 3] 24.0 138.0
-M3 [K 4] 8.0 158.75
-M3 [K 5] 28.0 [S SANRn 1]
-M3 [K 6] 12.5 [S SAPRn 0]
-M3 [K 6] [G MSXP 0] 109.64
-M3 [K 6] [S SANRn 0] 149.5
-M3 [K 7] 20.5 [S SBPRn 0]
-M3 [K 7] [S SBNRn 0] 141.5
-M3 [K 8] 4.5 38.5
-M3 [K 8] 123.5 157.5
-M3 [K 9] [expr {26.0 + 1.205}] 136.4
-M3 [K 10] [expr {26.0 + 1.6 + 1.205}] 134.8
+M3 [K 3] 16.0 146.0
+M3 [K 4] 24.0 138.0
+M3 [K 5] 8.0 158.75
+M3 [K 6] 28.0 [S SANRn 1]
+M3 [K 7] 12.5 [S SAPRn 0]
+M3 [K 7] [G MSXP 0] 109.64
+M3 [K 7] [S SANRn 0] 149.5
+M3 [K 8] 20.5 [S SBPRn 0]
+M3 [K 8] [S SBNRn 0] 141.5
+M3 [K 9] 4.5 38.5
+M3 [K 9] 123.5 157.5
+M3 [K 10] [expr {26.0 + 1.205}] 136.4
+M3 [K 11] [expr {26.0 + 1.6 + 1.205}] 134.8
+# the VSS shield (track 2) across the width, down to the VSS spines at both edges (Metal2,
+# carried up from row C's tie)
+M3 [K 2] 0.8 [expr {$W - 0.8}]
+foreach x [list 0.8 [expr {$W - 0.8}]] {
+    VX metal2 $x [expr {$YC - 0.75}] [expr {[K 2] + 0.3}] 1.0
+    V 2 $x [K 2]
+}
 # LD and CMS down to row C's small devices
-hop MSXP t [G MSXP 0] [K 6]
-hop MSXN t [G MSXN 0] [K 6]
-sd MSD 1 [K 6]
-hop MSD t [G MSD 0] [K 4]
+hop MSXP t [G MSXP 0] [K 7]
+hop MSXN t [G MSXN 0] [K 7]
+sd MSD 1 [K 7]
+hop MSD t [G MSD 0] [K 5]
 # VCMO to MC2's gate
-M4 [G MC2 0] $D(MC2,gt) [K 5]
-V 3 [G MC2 0] [K 5]
+M4 [G MC2 0] $D(MC2,gt) [K 6]
+V 3 [G MC2 0] [K 6]
 
 # ---------------------------------------------------------------- PMOS row D1
 # M5P (24 fingers), the cascodes M4P/M4N interdigitated in 2-finger units, M5N.
@@ -557,7 +570,7 @@ foreach x {32.6 129.0} {
 M4 38.5 [expr {[lindex $YB 0] + 3.2}] [expr {$H - 0.5}]              ;# OUTP
 M4 [expr {$W - 38.5}] [expr {[lindex $YB 0] + 3.2}] [expr {$H - 0.5}] ;# OUTN
 foreach x [list 38.5 [expr {$W - 38.5}]] {
-    foreach y [list [expr {[lindex $YB 0] + 3.2}] [expr {[lindex $YB 3] + 3.2}] [K 8] $yOUT1] { V 3 $x $y }
+    foreach y [list [expr {[lindex $YB 0] + 3.2}] [expr {[lindex $YB 3] + 3.2}] [K 9] $yOUT1] { V 3 $x $y }
 }
 M4 78.0 $YTAILB $YTAIL                  ;# TAIL
 V 3 78.0 $YTAILB ; V 3 78.0 $YTAIL
@@ -570,20 +583,20 @@ M4 [S MCP 1] [expr {$YC + 1.2}] $YJ                 ;# VCP
 V 3 [S MCP 1] $yVCP1 ; V 3 [S MCP 1] $YJ
 M4 [S MB 1] [expr {$YC + 2.0}] $yVCN2               ;# VCN
 V 3 [S MB 1] $yVCN2
-M4 53.5 [K 6] $yLD2                                 ;# LD
-V 3 53.5 [K 6] ; V 3 53.5 $yLD2
+M4 53.5 [K 7] $yLD2                                 ;# LD
+V 3 53.5 [K 7] ; V 3 53.5 $yLD2
 foreach {x y0 y1} [list 57.0 $YXP $yXP1 100.0 $YXP $yXP1 62.5 $YXN $yXN1 105.0 $YXN $yXN1] {
     M4 $x $y0 $y1 ; V 3 $x $y0 ; V 3 $x $y1          ;# XP, XN
 }
 M4 70.0 $yS3P1 $yS3P2 ; V 3 70.0 $yS3P1 ; V 3 70.0 $yS3P2   ;# S3P
 M4 92.0 $yS3N1 $yS3N2 ; V 3 92.0 $yS3N1 ; V 3 92.0 $yS3N2   ;# S3N
 M4 78.6 $YINP [expr {$H - 0.5}] ; V 3 78.6 $YINP            ;# INP
-M4 $XINN 42.0 [expr {$H - 0.5}] ; V 3 $XINN 42.0            ;# INN
+M4 $XINN [K 8] [expr {$H - 0.5}] ; V 3 $XINN [K 8]          ;# INN
 M4 [S MC1 1] [expr {$YC + 2.0}] $yVL2 ; V 3 [S MC1 1] $yVL2 ;# VL
 M4 [S MC2 1] [expr {$YC + 2.0}] $yLD2 ; V 3 [S MC2 1] $yLD2 ;# VLD
 M4 [G MC1 0] $D(MC1,gt) [expr {$H - 0.5}]                   ;# CMC
 # pin columns of the phases and VCMO
-foreach {x k} {25.2 0 26.6 1 28.0 5 29.4 9 30.8 10} {
+foreach {x k} {25.2 0 26.6 1 28.0 6 29.4 10 30.8 11} {
     M4 $x [K $k] [expr {$H - 0.5}] ; V 3 $x [K $k]
 }
 
@@ -601,11 +614,11 @@ foreach x0 $RCM {
 # RCMP: OUTP at the bottom (to the column at 4.5), CMS at the top (column at its x, the pin)
 lassign [lindex $rt 0] xa ya xb yb
 STK $xa $ya 2 3 ; M3 $ya $xa 4.5 ; V 3 4.5 $ya
-STK $xb $yb 2 4 ; M4 $xb [K 4] [expr {$H - 0.5}] ; V 3 $xb [K 4]
+STK $xb $yb 2 4 ; M4 $xb [K 5] [expr {$H - 0.5}] ; V 3 $xb [K 5]
 # RCMN: bottom to OUTN, top to CMS
 lassign [lindex $rt 1] xa ya xb yb
 STK $xa $ya 2 3 ; M3 $ya $xa [expr {$W - 4.5}] ; V 3 [expr {$W - 4.5}] $ya
-STK $xb $yb 2 4 ; M4 $xb [K 4] $yb ; V 3 $xb [K 4]
+STK $xb $yb 2 4 ; M4 $xb [K 5] $yb ; V 3 $xb [K 5]
 # RZP, RZN: bottom to the Miller cap, top to X
 foreach x $RZX side {P N} {
     set xm [expr {$x + 0.5}]
@@ -649,7 +662,7 @@ foreach {x xr} [list 30.5 17.0 [expr {$W - 30.5}] [expr {$W - 17.0}]] {
 }
 # CMFB caps, 5.8u: left CMP (OUTP/CMS), CSAP (SAP1/SA2), CSBP (SBP1/SB2); right mirrored
 set YSC 21.5
-foreach {x bot top kb kt} {3.0 4.5 8.0 8 4 11.0 12.5 16.0 6 2 19.0 20.5 24.0 7 3} {
+foreach {x bot top kb kt} {3.0 4.5 8.0 9 5 11.0 12.5 16.0 7 3 19.0 20.5 24.0 8 4} {
     foreach side {L R} {
         if {$side eq "L"} {
             set xx $x ; set xb $bot ; set xt $top

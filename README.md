@@ -115,6 +115,10 @@ summing node's four units in one class of position (equal edge exposure), the su
 wires on TopMetal2 over their own units; OUT routed around the block, away from the OTA's
 inputs. The idle switches' own coupling from OUT to the summing node (0.63 fF, -0.24 % of
 gain) is cancelled by two switches held off, drawn alike (doc/failures.md, Drawn MDAC core).
+In the OTA's channel of Metal3 tracks a VSS track lies between the phase lines and the
+switched-capacitor CMFB's nodes: a phase edge on a floating CMFB plate moves OUT's common mode
+into the next sampling edge, and the sampling switches' unequal resistance on the two sides
+turns that into a gain error (doc/failures.md, Core and extraction).
 The extraction that the sign-off simulates has each transistor's fingers merged back into one
 device (layout/merge_fingers.tcl, `make extract`); every extracted capacitor stays.
 

@@ -2,8 +2,10 @@
 
 Outside CI (Tolvern specification, section Verification requirements: "each block's shortest
 bench runs once, outside CI, at the crossings that the specification's ranges allow").
-Every figure is from the schematic (xschem leaves, estimated wire loads), simulated by
-`signoff sim`; none is from the model or an extracted layout.
+Every figure is from the transistors, simulated by `signoff sim`; none is from the model.
+Runs A, B, M1 and M3 are on the schematic (xschem leaves, the MDAC core with estimated wire
+loads); runs C and M4 (first section below) on the drawn MDAC core's extraction, the other
+leaves from their schematics, as the converter's rows now run.
 
 - `make crossings` runs `benches/crossings.toml` (its own corners; it includes the locked
   limits, so the rows of each bench are judged at these corners too): ota_gain, mdac_gain,
@@ -22,6 +24,63 @@ Every figure is from the schematic (xschem leaves, estimated wire loads), simula
 
 Tree: commit 61c129e with the working tree of 2026-12-24 as it stood at the time given
 (the OTA, cmref and MDAC bench changes of that day included).
+
+## MDAC gain on the drawn core's extraction
+
+After the gain bench took in the straight transfers (each set sampling OUT straight, cycles
+3 to 8) and the OTA's channel got its VSS shield track (doc/failures.md, Core and
+extraction), on the layout of that change.
+
+Run C: `signoff sim benches/crossings.toml mdac_gain --corner
+slow_cold,fast_hot_low,slow_hot_low,tt_pass_wcs,tt_pass_bcs -j 5`, 2026-12-25, about 20:10 UTC.
+Gains by transfer: a1 set A in cycle 1, b2 set B in the crossed cycle 2, as and bs each set
+sampling OUT straight; the worse of the end and hold readings.
+
+| figure | limit | slow_cold | fast_hot_low | slow_hot_low | tt_pass_wcs | tt_pass_bcs | met |
+|---|---|---|---|---|---|---|---|
+| mdac_gain.gain_err_pct (row mdac_gain) | <= 0.1 % | 0.0259 | 0.0447 | 0.0257 | 0.0591 | 0.0700 | yes |
+| gain a1 | | 1.99972 | 1.99917 | 1.99950 | 2.00012 | 2.00010 | |
+| gain b2 | | 2.00025 | 2.00037 | 1.99988 | 1.99980 | 1.99972 | |
+| gain as | | 1.99948 | 1.99918 | 1.99953 | 2.00118 | 2.00140 | |
+| gain bs | | 1.99950 | 1.99911 | 1.99949 | 1.99971 | 1.99978 | |
+| fit_resid_pct | | 0.0144 | 0.0144 | 0.0141 | 0.0357 | 0.0426 | |
+
+At typical transistors set A's straight transfer is the worst (gain 2.0012 to 2.0014): an
+error of the sample's sign, about 0.3 mV at the output, that is not a settling error
+(doc/failures.md, Core and extraction).
+
+Run M4: `signoff sim signoff/adc.toml mdac_gain --corner tt --samples 20 -j 6` (the gain part
+of `make mismatch`), 2026-12-25, ending about 20:50 UTC, the same layout. The row is judged at
+the nominal run; the samples' figures are read from their logs.
+
+| sample | gain_a | gain_b | gain_err_pct | cycle1_offset_mv |
+|---|---|---|---|---|
+| nominal | 2.00129 | 1.99972 | 0.0644 | 0.751 |
+| 1 | 2.00154 | 2.00195 | 0.0976 | 0.852 |
+| 2 | 2.00127 | 1.99930 | 0.0637 | 0.732 |
+| 3 | 2.00106 | 2.00133 | 0.0664 | 1.078 |
+| 4 | 2.00137 | 2.00057 | 0.0684 | 0.689 |
+| 5 | 2.00126 | 2.00042 | 0.0628 | 1.020 |
+| 6 | 2.00126 | 2.00094 | 0.0628 | 0.457 |
+| 7 | 2.00144 | 2.00145 | 0.0727 | 0.827 |
+| 8 | 2.00105 | 1.99927 | 0.0527 | 0.411 |
+| 9 | 2.00142 | 2.00090 | 0.0712 | 0.974 |
+| 10 | 2.00126 | 1.99968 | 0.0632 | 0.673 |
+| 11 | 2.00109 | 2.00089 | 0.0546 | 0.799 |
+| 12 | 2.00139 | 2.00091 | 0.0693 | 0.565 |
+| 13 | 2.00126 | 2.00043 | 0.0630 | 1.091 |
+| 14 | 2.00134 | 2.00085 | 0.0672 | 0.918 |
+| 15 | 2.00127 | 2.00035 | 0.0635 | 0.896 |
+| 16 | 2.00109 | 2.00122 | 0.0612 | 0.984 |
+| 17 | 2.00100 | 2.00035 | 0.0502 | 0.893 |
+| 18 | 2.00129 | 2.00034 | 0.0644 | 1.088 |
+| 19 | 2.00162 | 1.99915 | 0.0811 | 0.557 |
+| 20 | 2.00123 | 2.00051 | 0.0615 | 0.682 |
+| worst | 2.00162 (19) | 2.00195 (1) | 0.0976 (1), met | 1.091 (13) |
+
+Every sample meets the 0.1 % row, the worst (sample 1, set B's straight transfer at the hold
+reading) at 98 % of it: the typical straight-transfer error of set A (about 0.065 %) uses most
+of the margin that the capacitors' mismatch needs.
 
 ## MDAC core, OTA, bias
 

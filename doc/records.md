@@ -6,31 +6,31 @@ Each corner's run (model/records.tcl under `signoff sim model/records.toml recor
 
 | corner | temperature | run (UTC) | working tree | block runs | model runs |
 |---|---|---|---|---|---|
-| tt | 27 C | 2026-12-25 | 3b8fc58-dirty | 119 CPU-s | 75 s |
-| ss_cold | -20 C | 2026-12-25 | 3b8fc58-dirty | 109 CPU-s | 74 s |
-| ff_hot | 85 C | 2026-12-25 | 3b8fc58-dirty | 109 CPU-s | 73 s |
+| tt | 27 C | 2026-12-25 | 0efc597-dirty | 135 CPU-s | 53 s |
+| ss_cold | -20 C | 2026-12-25 | 0efc597-dirty | 127 CPU-s | 58 s |
+| ff_hot | 85 C | 2026-12-25 | 0efc597-dirty | 179 CPU-s | 53 s |
 
 ## Figures (model)
 
 | figure | unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| sndr_db: SNDR, sine near full scale | dB | 54.98 | 55.13 | 54.80 |
-| sfdr_db: SFDR, sine near full scale | dB | 76.96 | 77.02 | 76.73 |
-| enob_bits: ENOB, (SNDR - 1.76) / 6.02 | bit | 8.84 | 8.86 | 8.81 |
+| sndr_db: SNDR, sine near full scale | dB | 54.98 | 55.14 | 54.81 |
+| sfdr_db: SFDR, sine near full scale | dB | 76.43 | 77.17 | 75.98 |
+| enob_bits: ENOB, (SNDR - 1.76) / 6.02 | bit | 8.84 | 8.87 | 8.81 |
 | signal_dbfs: the sine as converted | dBFS | -0.499 | -0.500 | -0.498 |
-| spur_bin: the largest spur's bin | bin | 488 | 234 | 488 |
-| sndr_peak_db: best SNDR over the amplitude sweep | dB | 55.34 | 55.48 | 55.12 |
-| inl_lsb: worst end-point INL, absolute | LSB | 0.134 | 0.130 | 0.143 |
-| inl_worst_lsb: worst end-point INL, signed | LSB | +0.134 | -0.130 | +0.143 |
-| inl_transition: at the lower edge of code | code | 475 | 170 | 475 |
-| dnl_lsb: worst DNL, absolute | LSB | 0.125 | 0.109 | 0.140 |
-| dnl_worst_lsb: worst DNL, signed | LSB | -0.125 | +0.109 | -0.140 |
-| dnl_code: of code | code | 316 | 164 | 453 |
-| inl_static_lsb: worst INL, absolute, noise off | LSB | 0.027 | 0.062 | 0.024 |
-| dnl_static_lsb: worst DNL, absolute, noise off | LSB | 0.031 | 0.062 | 0.016 |
+| spur_bin: the largest spur's bin | bin | 1504 | 488 | 488 |
+| sndr_peak_db: best SNDR over the amplitude sweep | dB | 55.33 | 55.50 | 55.09 |
+| inl_lsb: worst end-point INL, absolute | LSB | 0.138 | 0.099 | 0.115 |
+| inl_worst_lsb: worst end-point INL, signed | LSB | +0.138 | -0.099 | +0.115 |
+| inl_transition: at the lower edge of code | code | 475 | 342 | 475 |
+| dnl_lsb: worst DNL, absolute | LSB | 0.141 | 0.109 | 0.172 |
+| dnl_worst_lsb: worst DNL, signed | LSB | -0.141 | -0.109 | -0.172 |
+| dnl_code: of code | code | 316 | 316 | 462 |
+| inl_static_lsb: worst INL, absolute, noise off | LSB | 0.062 | 0.022 | 0.057 |
+| dnl_static_lsb: worst DNL, absolute, noise off | LSB | 0.062 | 0.016 | 0.062 |
 | missing_codes: missing codes, levels as measured | codes | 0 | 0 | 0 |
 | missing_codes_worst: most missing codes, one level moved 100 mV | codes | 0 | 0 | 0 |
-| dnl_moved_lsb: worst DNL, one level moved 100 mV | LSB | 0.156 | 0.156 | 0.172 |
+| dnl_moved_lsb: worst DNL, one level moved 100 mV | LSB | 0.172 | 0.156 | 0.187 |
 | noise_uv: input-referred noise rms (estimate) | uV | 226.9 | 193.5 | 270.4 |
 
 The ramp resolves 1/64 LSB of DNL; with the noise on, the worst DNL and INL hold the noisy ramp's spread as well, the static ones (noise off) the block parameters' own. The specification's rows on the model belong to the sign-off's model bench; this record prints the like figures of its own runs and judges nothing: no missing code with each comparator level moved 100 mV either way (missing_codes_worst), and the stretch row, SNDR of at least 53 dB for a near-full-scale sine (sndr_db).
@@ -39,13 +39,13 @@ The ramp resolves 1/64 LSB of DNL; with the noise on, the worst DNL and INL hold
 
 | parameter | unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| gain_a |  | 1.999878 | 2.000388 | 2.000050 |
-| gain_b |  | 2.000031 | 1.999835 | 1.999987 |
-| dac_a |  | 0.999785 | 1.000415 | 0.999759 |
-| dac_b |  | 1.000009 | 0.999784 | 0.999915 |
-| offset_a_v | uV | +146.7 | -298.5 | +130.1 |
-| offset_b_v | uV | +255.5 | +275.9 | +375.0 |
-| cycle1_offset_v | uV | +856.0 | +1109.1 | +1084.7 |
+| gain_a |  | 1.999578 | 1.999758 | 1.999721 |
+| gain_b |  | 2.000159 | 2.000105 | 1.999927 |
+| dac_a |  | 0.999570 | 0.999902 | 0.999496 |
+| dac_b |  | 1.000182 | 1.000072 | 0.999873 |
+| offset_a_v | uV | -68.8 | -87.9 | -57.2 |
+| offset_b_v | uV | +383.8 | +348.3 | +422.4 |
+| cycle1_offset_v | uV | +1188.7 | +1009.1 | +1387.1 |
 | level_hi_v | mV | +149.75 | +150.75 | +149.75 |
 | level_lo_v | mV | -149.75 | -150.25 | -149.75 |
 | level_zero_v | mV | +0.25 | -0.25 | +0.25 |
@@ -58,12 +58,12 @@ Missing codes (worst DNL in LSB).
 
 | moved | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| level_hi_v +0.1 V | 0 (0.125) | 0 (0.109) | 0 (0.140) |
-| level_hi_v -0.1 V | 0 (0.110) | 0 (0.141) | 0 (0.140) |
-| level_lo_v +0.1 V | 0 (0.125) | 0 (0.125) | 0 (0.172) |
-| level_lo_v -0.1 V | 0 (0.125) | 0 (0.109) | 0 (0.140) |
-| level_zero_v +0.1 V | 0 (0.109) | 0 (0.141) | 0 (0.125) |
-| level_zero_v -0.1 V | 0 (0.156) | 0 (0.156) | 0 (0.156) |
+| level_hi_v +0.1 V | 0 (0.141) | 0 (0.109) | 0 (0.172) |
+| level_hi_v -0.1 V | 0 (0.125) | 0 (0.125) | 0 (0.187) |
+| level_lo_v +0.1 V | 0 (0.156) | 0 (0.109) | 0 (0.156) |
+| level_lo_v -0.1 V | 0 (0.141) | 0 (0.109) | 0 (0.172) |
+| level_zero_v +0.1 V | 0 (0.109) | 0 (0.110) | 0 (0.156) |
+| level_zero_v -0.1 V | 0 (0.172) | 0 (0.156) | 0 (0.141) |
 
 ## SNDR against amplitude
 
@@ -71,17 +71,17 @@ SNDR in dB (SFDR in dB).
 
 | amplitude (dBFS) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| -40 | 16.16 (25.1) | 16.38 (25.0) | 15.81 (25.4) |
-| -35 | 20.95 (34.1) | 21.13 (34.1) | 20.66 (33.9) |
-| -30 | 25.31 (38.5) | 25.40 (38.4) | 25.23 (38.9) |
-| -25 | 30.56 (47.0) | 30.70 (46.8) | 30.36 (46.2) |
-| -20 | 35.67 (53.0) | 35.82 (52.8) | 35.41 (53.6) |
-| -15 | 40.62 (59.1) | 40.74 (58.9) | 40.44 (58.5) |
-| -10 | 45.44 (65.5) | 45.54 (65.7) | 45.24 (65.9) |
-| -5 | 50.41 (72.1) | 50.50 (70.9) | 50.22 (72.5) |
-| -1 | 54.43 (76.6) | 54.52 (76.0) | 54.27 (75.6) |
-| -0.5 | 54.98 (77.0) | 55.13 (77.0) | 54.80 (76.7) |
-| 0 | 55.34 (75.6) | 55.48 (76.7) | 55.12 (76.6) |
+| -40 | 16.02 (24.7) | 16.39 (24.9) | 15.64 (25.4) |
+| -35 | 20.88 (34.1) | 21.13 (34.1) | 20.54 (32.7) |
+| -30 | 25.46 (38.1) | 25.40 (38.3) | 25.39 (38.5) |
+| -25 | 30.54 (45.9) | 30.68 (47.1) | 30.37 (46.0) |
+| -20 | 35.63 (52.9) | 35.83 (52.8) | 35.38 (52.4) |
+| -15 | 40.58 (58.3) | 40.73 (59.1) | 40.38 (58.2) |
+| -10 | 45.39 (65.1) | 45.56 (65.1) | 45.26 (65.5) |
+| -5 | 50.44 (71.5) | 50.52 (72.4) | 50.27 (71.5) |
+| -1 | 54.44 (76.4) | 54.55 (76.7) | 54.27 (76.4) |
+| -0.5 | 54.98 (76.4) | 55.14 (77.2) | 54.81 (76.0) |
+| 0 | 55.33 (75.4) | 55.50 (75.9) | 55.09 (75.5) |
 
 ## Plots
 
