@@ -48,7 +48,7 @@ signoff's (its table labels every converter row "schematic", as the other leaf c
 | row or figure | limit | tt | ss_cold | ff_hot | run | status |
 |---|---|---|---|---|---|---|
 | convert_tt, dc_codes: worst code error over ten DC inputs (max_err_lsb) | <= 1 LSB | 0 | 0 | 1 (code 508's centre read 509) | CI, dc_codes, extracted core | met |
-| offset: worst of 20 mismatch samples (offset_abs_lsb) | <= 0.5 LSB | 0.24623 over 19 samples (sample 14); sample 5 stopped | - | - | CI, offset, extracted core | open (pending): one sample has no figure in CI |
+| offset: worst of 20 mismatch samples (offset_abs_lsb) | <= 0.5 LSB | 0.2395 (sample 14), all 20 samples | - | - | CI of 18e1e1b, offset, extracted core | met |
 | power while converting (power_mw) | <= 1.6 mW | 0.2562 | - | - | CI, power, extracted core | met |
 | mdac_gain: gain error, worst set and reading (gain_err_pct) | <= 0.1 % | 0.01484 | 0.00669 | 0.03467 | CI, mdac_gain, extracted core | met |
 | mdac_gain_drawn: the same, signoff/mdac_core.toml | <= 0.1 % | 0.01421 | 0.00641 | 0.03417 | CI, mdac_core, extracted | met |
@@ -83,17 +83,18 @@ the datasheet is doc/datasheet.md.
 The crossings of the specification's ranges and the mismatch of the gain and the comparator
 levels are in doc/crossings.md (`make crossings`, `make mismatch`, outside CI; run on the
 core's schematic with estimated wire loads, before the core's extraction went into the
-converter's rows); the design review's findings with their runs in doc/design_review.rst;
+converter's rows, except the MDAC gain at the crossings and over mismatch, run again on the
+extraction after the gain bench took in the straight transfers); the design review's findings with their runs in doc/design_review.rst;
 each design failure with its cause and fix in doc/failures.md.
 
-The whole-converter transient still stops now and then on 'timestep too small' (design
-review R12): one offset sample in each CI run (sample 5 in this one, at 2.2 us). The event
-is now known (doc/failures.md, Whole converter): in the first step after a clock corner whose
-ramp end ngspice did not set as a breakpoint, or while a buffer squares the clock
-generator's RC ramp, the Newton iterates of the kit's PSP103 (no voltage limiting) leave the
-rails, and every retry starts from them. A bench clock from a bridge removes the first; the
-second needs a clock generator without slow ramps, which was not made within the CPU
-budget. The offset row stays on the pending list.
+The whole-converter transient's stop on 'timestep too small' (design review R12) did not
+occur in the CI run of 18e1e1b: every offset sample ran through and the offset row was met
+(worst 0.2395 LSB, sample 14). In every CI run before it one offset sample had stopped
+(sample 5, 9 or 14). The event is known (doc/failures.md, Whole converter): in the first
+step after a clock corner whose ramp end ngspice did not set as a breakpoint, or while a
+buffer squares the clock generator's RC ramp, the Newton iterates of the kit's PSP103 (no
+voltage limiting) leave the rails, and every retry starts from them. It is not removed from
+the circuit, so a change can bring the stop back (signoff/pending, converter_stop).
 
 ## The drawn MDAC core
 

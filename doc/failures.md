@@ -204,6 +204,13 @@ them (bench, corner, schematic unless said).
   (b) puts the CI beyond its CPU budget. The mend that follows from the reading is a clock
   generator whose non-overlap delay has neither slow ramps nor many stages, with the bench
   clock from a bridge; not made.
+- **No stop in the CI run of 18e1e1b (the event not removed).** With the OTA's channel
+  re-drawn (a VSS shield track; Drawn MDAC core, Core and extraction) every one of the 20
+  offset samples ran through (worst 0.2395 LSB, sample 14; sample 5 +0.10895 LSB, against
+  +0.1164 LSB with the bridge clock above), and signoff failed the pending row, under which
+  nothing failed any more; the row left the pending list. Nothing was mended at the event: a
+  changed netlist moved every run's time points, and the stop may come back with the next
+  change of the circuit; the project keeps it open as its own item (converter_stop).
 - **Power bench at reltol 1e-3: stopped in the supply ramp.** The power bench is the longest
   of CI (24 min at tt on the loaded machine, CI of 6a00a12); with the converter decks'
   reltol 1e-3 in place of the configuration's 1e-4 it stopped at 67.7 ns, 'trouble with node
