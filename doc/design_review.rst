@@ -35,9 +35,9 @@ otherwise); "crossings" and "mismatch" are the runs recorded in ``doc/crossings.
      - Residue held in phase A while the next set samples it: a gain bench reading OUT only at the end of amplify passes an OTA that has not re-settled at the sampling edge.
      - high
      - OTA settling budget covers the hold re-settling; the gain is read at the end of amplify and at the next set's sampling edge, the worse counting.
-     - mdac_gain prints both readings; gain_err_pct (row mdac_gain) is the worse.
-     - gain_err_pct 0.0148 / 0.0067 / 0.0347 % at tt / ss_cold / ff_hot on the core's extraction (limit 0.1 %), the worse of the two readings; on the schematic 0.0087 / 0.0119 / 0.0554 %, and 0.0080 to 0.0451 % at the five crossings
-     - CI of commit 9a755fc; before: signoff sim mdac_gain, 2026-12-24 17:02 tree; crossings run A (doc/crossings.md); CI of commit 3995e79
+     - mdac_gain prints both readings; gain_err_pct (row mdac_gain) is the worse, over every transfer (cycle 1, the crossed cycle 2 and each set's straight ones).
+     - gain_err_pct 0.0644 / 0.0259 / 0.0630 % at tt / ss_cold / ff_hot on the core's extraction (limit 0.1 %); 0.0257 to 0.0700 % at the five crossings and within 0.0976 % over 20 mismatch samples at tt, on the extraction. Before the straight transfers were fitted: 0.0148 / 0.0067 / 0.0347 % (extraction); on the schematic 0.0087 / 0.0119 / 0.0554 %, 0.0080 to 0.0451 % at the crossings
+     - CI of commit 5857dd4; crossings runs C and M4 (doc/crossings.md); before: CI of commit 9a755fc, crossings run A
    * - R2
      - The reversal makes cycle 2's output step up to 2 Vref (1.2 V diff) with Cf_B's flip kicking the summing nodes by about 0.5 V diff; a budget for 0.6 V steps misses it.
      - high
@@ -64,22 +64,22 @@ otherwise); "crossings" and "mismatch" are the runs recorded in ``doc/crossings.
      - high
      - The OTA idles in unity gain from 9B to the early edge of 1B, never clamped, never floating.
      - mdac_gain runs set A from the real idle into 1B and prints cycle1_offset_mv; the offset row over 20 samples.
-     - on the core's extraction cycle1_offset_mv +0.60 / +0.98 / +0.64 mV (tt / ss_cold / ff_hot); offset row: 19 of 20 samples within 0.246 LSB, all positive (mean 0.13 LSB), sample 5 stopped (R12). Before, on the schematic: -0.54 / +0.15 / -0.37 mV, over 20 mismatch samples mean -0.58 mV, worst -0.87 mV, offset within 0.118 LSB
-     - CI of commit 9a755fc; before: design mdac_gain 2026-12-24 17:02 tree and make mismatch 17:21, CI of commits 3995e79 and 6a00a12
+     - on the core's extraction cycle1_offset_mv +0.75 / +0.68 / +0.80 mV (tt / ss_cold / ff_hot); offset row: all 20 samples within 0.2395 LSB, all positive (mean 0.12 LSB). Before, on the schematic: -0.54 / +0.15 / -0.37 mV, over 20 mismatch samples mean -0.58 mV, worst -0.87 mV, offset within 0.118 LSB
+     - CI of commit 5857dd4; before: design mdac_gain 2026-12-24 17:02 tree and make mismatch 17:21, CI of commits 3995e79 and 6a00a12
    * - R6
      - Hold configuration load about 0.75 pF a side against 0.3 pF in amplify: an OTA sized for 65 deg at the amplify load drops near 49 deg in hold.
      - high
      - Unity-gain frequency, phase margin and settling stated at the hold load (>= 0.8 pF a side).
      - loop runs amplify and hold for each set, the worse as dm_pm_deg and cm_pm_deg (rows loop_pm, cm_loop_pm).
-     - on the core's extraction dm_pm_deg 83.48 / 60.86 / 78.36, cm_pm_deg 70.40 / 64.01 / 67.63 (tt / ss_cold / ff_hot), worst of amplify, hold and idle; met (limits 60 and 45); on the schematic before 85.79 / 65.36 / 80.59 and 67.43 / 57.40 / 65.55
-     - CI of commit 9a755fc; before: signoff sim loop, 2026-12-24 17:02 tree; CI of commit 3995e79
+     - on the core's extraction dm_pm_deg 83.46 / 60.84 / 78.34, cm_pm_deg 70.10 / 63.78 / 67.26 (tt / ss_cold / ff_hot), worst of amplify, hold and idle; met (limits 60 and 45); on the schematic before 85.79 / 65.36 / 80.59 and 67.43 / 57.40 / 65.55
+     - CI of commit 5857dd4; before: signoff sim loop, 2026-12-24 17:02 tree; CI of commit 3995e79
    * - R7
      - In-loop switches (flip, DAC) sized for a 60 ns track RC put a pole near 45 MHz, about 12 deg at a 10 MHz crossover.
      - medium
      - Each in-loop switch pole >= 20x the crossover (the flip switches are 8u/16u transmission gates).
      - loop on mdac_core with its switches and estimated wire loads; extracted once the core is drawn.
-     - on the core's extraction (switches and wiring drawn): loop_pm 83.48 / 60.86 / 78.36 deg (tt / ss_cold / ff_hot), the idle loop the worst at ss_cold; met
-     - CI of commit 9a755fc
+     - on the core's extraction (switches and wiring drawn): loop_pm 83.46 / 60.84 / 78.34 deg (tt / ss_cold / ff_hot), the idle loop the worst at ss_cold; met
+     - CI of commit 5857dd4
    * - R8
      - The loop bench with frozen clocks has no DC path at the summing nodes: the operating point is set by leakage and the margin reads falsely; a failed measure keeps another state's value.
      - high
@@ -111,10 +111,10 @@ otherwise); "crossings" and "mismatch" are the runs recorded in ``doc/crossings.
    * - R12
      - The whole-converter transient costs about 85 CPU-s a conversion at tt and stops on 'timestep too small' for inputs away from the code centres (6 of 9 runs over three corners).
      - high
-     - The stops fell where a slow edge was squared by a high-gain stage inside one long time step: the comparators' own latch-clock delay (RC-loaded inverters). The comparators now redistribute on PH_B_N and fire on PH_A, with no delay of their own, and the configuration sets xtrtol 7 again (about half the Newton iterations). Before that, a tail bleeder in the comparator (the tail node floated in reset) and the bridges of the switch drivers confined by CK; the offset read from the residue in one run of three conversions. One offset sample still stops, at a clock edge in a quiet stretch, cause open (doc/failures.md).
+     - The stops fell where a slow edge was squared by a high-gain stage inside one long time step: the comparators' own latch-clock delay (RC-loaded inverters). The comparators now redistribute on PH_B_N and fire on PH_A, with no delay of their own, and the configuration sets xtrtol 7 again (about half the Newton iterations). Before that, a tail bleeder in the comparator (the tail node floated in reset) and the bridges of the switch drivers confined by CK; the offset read from the residue in one run of three conversions. Until commit 18e1e1b one offset sample stopped in each CI run, at a clock corner in a quiet stretch; the event is read (doc/failures.md, Fourth attempt) and not removed.
      - dc_edges at three corners with no run stopping; CPU-s a conversion by rusage (doc/failures.md); the offset bench at three conversions a sample; CI wall time.
-     - dc_codes 0 / 0 / 0 (tt / ss_cold / ff_hot) and dc_edges at the three corners with no stop; the two-conversion run at the four crossings with no stop; 19 of 20 offset samples, sample 14 stopped at 2.2 us in the CI runs of 6a00a12 and b798c06 and sample 9 at 11.0 us in those of c67ab6b and feccc78, each in the first step after a rising CLK edge (offset row open after three recorded attempts; sample 14 -0.02848 LSB with a 2 ns step limit, outside CI); dc_codes 151,825 Newton iterations at tt against 316,500 with trtol 1, 596 CPU-s in the CI of feccc78 (59.6 a conversion; aim 40, open)
-     - CI of commits 6a00a12, b798c06 and feccc78; design: dc_edges and crossings on the circuit of 6a00a12, 2026-12-25. On the core's extraction (CI of 99d6eb1): dc_codes 0 / 0 / 1 LSB, no stop in dc_codes or the model bench's ten points at any corner, offset sample 5 stopped at 2.2 us; its event read through PSP103's evaluations (Newton iterates off the rails in the first step after a clock corner whose ramp end was no breakpoint; retries start from them); a bench clock from a bridge removed that stop but moved one into dc_codes at ss_cold, a delay-cell clock generator cost over 1.5 times the CPU (doc/failures.md, Fourth attempt); 99 CPU-s a conversion at tt with eight runs side by side, 50 with three
+     - dc_codes 0 / 0 / 0 (tt / ss_cold / ff_hot) and dc_edges at the three corners with no stop; the two-conversion run at the four crossings with no stop; 19 of 20 offset samples, sample 14 stopped at 2.2 us in the CI runs of 6a00a12 and b798c06 and sample 9 at 11.0 us in those of c67ab6b and feccc78, each in the first step after a rising CLK edge (sample 14 -0.02848 LSB with a 2 ns step limit, outside CI); in the CI runs of 18e1e1b and 5857dd4 (the OTA's channel re-drawn) no run stopped and all 20 offset samples met, worst 0.2395 LSB, the event not removed (pending, converter_stop); dc_codes 151,825 Newton iterations at tt against 316,500 with trtol 1, 596 CPU-s in the CI of feccc78 (59.6 a conversion; aim 40, open)
+     - CI of commits 6a00a12, b798c06, feccc78, 18e1e1b and 5857dd4; design: dc_edges and crossings on the circuit of 6a00a12, 2026-12-25. On the core's extraction (CI of 99d6eb1): dc_codes 0 / 0 / 1 LSB, no stop in dc_codes or the model bench's ten points at any corner, offset sample 5 stopped at 2.2 us; its event read through PSP103's evaluations (Newton iterates off the rails in the first step after a clock corner whose ramp end was no breakpoint; retries start from them); a bench clock from a bridge removed that stop but moved one into dc_codes at ss_cold, a delay-cell clock generator cost over 1.5 times the CPU (doc/failures.md, Fourth attempt); 99 CPU-s a conversion at tt with eight runs side by side, 50 with three
    * - R13
      - mdac_gain and loop fed the OTA an ideal 10 uA at every corner, where the bias block gives 6.9 uA at ss_cold and 15.2 uA at ff_hot.
      - high
@@ -127,8 +127,8 @@ otherwise); "crossings" and "mismatch" are the runs recorded in ``doc/crossings.
      - medium
      - The idle counts in dm_pm_deg and cm_pm_deg.
      - loop prints the idle state's margins and judges them.
-     - the idle is judged: on the core's extraction it is the worst differential margin at every corner (83.48 / 60.86 / 78.36 deg at tt / ss_cold / ff_hot); met
-     - CI of commit 9a755fc; before: design loop, 2026-12-24 17:02 tree
+     - the idle is judged: on the core's extraction it is the worst differential margin at every corner (83.46 / 60.84 / 78.34 deg at tt / ss_cold / ff_hot); met
+     - CI of commit 5857dd4; before: design loop, 2026-12-24 17:02 tree
    * - R15
      - The output PMOS at the fast, hot, low-supply crossing (ff, 85 C, 1.08 V) runs out of headroom: ota_gain 70.9 dB there against the 80 dB budget.
      - medium
@@ -141,15 +141,15 @@ otherwise); "crossings" and "mismatch" are the runs recorded in ``doc/crossings.
      - high
      - A full ring of 20 dummy units around the 4 x 4 active core; each capacitor's two units point-symmetric about the centre and each summing node's four units in one class of core position (equal edge exposure); summing-node wires on TopMetal2 over the units' own plates, a VSS Metal3 line between the summing and OUT sides of the switches; the idle switches' own OUT-to-summing-node coupling (0.61 fF, -0.24 % gain) cancelled by two off switches drawn alike (layout/cap_array.tcl, layout/mdac_sw.tcl).
      - mdac_gain_drawn on the extracted core at three corners, each set's gain printed; the summing-node-to-OUT capacitance from the extraction (benches/sum_out_cap.tcl).
-     - met: 0.01421 / 0.00641 / 0.03417 % (tt / ss_cold / ff_hot) on the merged extraction; summing node to OUT 0.63 fF per idle switch and its cancelling twin, 0.06 fF from the array's top plates (cpar_sum_out_ff 2.56 fF in all)
-     - CI of commits feccc78 and 99d6eb1 (signoff run signoff/mdac_core.toml; the same figures); since 3b8fc58 the converter's rows run on this extraction (dc_codes 0 / 0 / 1 LSB, mdac_gain 0.0148 / 0.0067 / 0.0347 %, offset within 0.246 LSB over 19 samples, CI of 99d6eb1)
+     - met: 0.06146 / 0.02549 / 0.05971 % (tt / ss_cold / ff_hot) on the merged extraction, every transfer fitted (C2); summing node to OUT 0.63 fF per idle switch and its cancelling twin, 0.06 fF from the array's top plates (cpar_sum_out_ff 2.56 fF in all)
+     - CI of commit 5857dd4 (signoff run signoff/mdac_core.toml); since 3b8fc58 the converter's rows run on this extraction (dc_codes 0 / 0 / 1 LSB, mdac_gain 0.0644 / 0.0259 / 0.0630 %, offset within 0.2395 LSB over 20 samples, CI of 5857dd4)
    * - R17
      - The OTA's common-mode sense resistors are 1.9 mm rppd bars.
      - low
      - rhigh w 0.5 um, l 25.5 um, 12 bends (13 fingers, 1.004 MOhm) in a 12.3 x 26.8 um column; LVS of the drawn OTA and core.
      - loop at three corners on the schematic after the change, and on the extraction; LVS of the drawn core.
-     - met on the schematic: loop_pm 87.30 / 65.66 / 82.60 deg, cm_loop_pm 73.58 / 68.67 / 71.22 deg (tt / ss_cold / ff_hot, estimated wire loads); on the extraction, with the loop bench's DC servo at a gain of 50 (its operating points had failed there): loop_pm 83.48 / 60.86 / 78.36 deg, cm_loop_pm 70.40 / 64.01 / 67.63 deg; LVS of the core passes
-     - CI of commits feccc78 and 9a755fc
+     - met on the schematic: loop_pm 87.30 / 65.66 / 82.60 deg, cm_loop_pm 73.58 / 68.67 / 71.22 deg (tt / ss_cold / ff_hot, estimated wire loads); on the extraction, with the loop bench's DC servo at a gain of 50 (its operating points had failed there): loop_pm 83.46 / 60.84 / 78.34 deg, cm_loop_pm 70.10 / 63.78 / 67.26 deg (after the OTA's VSS shield track, C2); LVS of the core passes
+     - CI of commits feccc78 and 5857dd4
    * - R18
      - dc_codes converts code centres only, so a transition moved by up to 1.5 LSB still passes.
      - medium
@@ -176,5 +176,5 @@ otherwise); "crossings" and "mismatch" are the runs recorded in ``doc/crossings.
      - high
      - Bench fits them; VSS track shields the CMFB from PH_B.
      - mdac_gain, mdac_gain_drawn
-     - 0.11545 % before; 0.0259 % at ss_cold after, met everywhere
-     - design: signoff sim, 2026-12-25
+     - 0.11545 % at ss_cold before; 0.0644 / 0.0259 / 0.0630 % after, crossings met
+     - CI of commit 5857dd4

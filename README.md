@@ -34,10 +34,11 @@ first cycle, so that the OTA's offset of the first cycle cancels against the oth
 
 ## Results
 
-From the CI run of commit 99d6eb1 (`.ci/run` on a clean clone, 2026-12-25, 8 cores; exit 0,
-`signoff run signoff/adc.toml` SIGNOFF OPEN with the offset row on the pending list,
-`signoff run signoff/mdac_core.toml` SIGNOFF PASS). The CI run of 9a755fc gave the same
-figures for every row. The converter's rows
+From the CI run of commit 5857dd4 (`.ci/run` on a clean clone, 2026-12-25, 8 cores; exit 0,
+`signoff run signoff/adc.toml` SIGNOFF PASS, `signoff run signoff/mdac_core.toml`
+SIGNOFF PASS). The CI run of 18e1e1b, the same circuit, gave the same figures for the
+converter's rows and failed only on the pending list's offset row, under which nothing failed
+any more. The converter's rows
 are on the xschem leaf cells with the kit's junction areas and the MDAC core's extraction
 ("extracted core"); mdac_gain_drawn is the drawn core alone, extracted; the model rows are
 the real-number model with each corner's parameters from that corner's block runs, held to
@@ -48,21 +49,21 @@ signoff's (its table labels every converter row "schematic", as the other leaf c
 | row or figure | limit | tt | ss_cold | ff_hot | run | status |
 |---|---|---|---|---|---|---|
 | convert_tt, dc_codes: worst code error over ten DC inputs (max_err_lsb) | <= 1 LSB | 0 | 0 | 1 (code 508's centre read 509) | CI, dc_codes, extracted core | met |
-| offset: worst of 20 mismatch samples (offset_abs_lsb) | <= 0.5 LSB | 0.2395 (sample 14), all 20 samples | - | - | CI of 18e1e1b, offset, extracted core | met |
-| power while converting (power_mw) | <= 1.6 mW | 0.2562 | - | - | CI, power, extracted core | met |
-| mdac_gain: gain error, worst set and reading (gain_err_pct) | <= 0.1 % | 0.01484 | 0.00669 | 0.03467 | CI, mdac_gain, extracted core | met |
-| mdac_gain_drawn: the same, signoff/mdac_core.toml | <= 0.1 % | 0.01421 | 0.00641 | 0.03417 | CI, mdac_core, extracted | met |
-| loop_pm: amplify, hold and idle loops (dm_pm_deg) | >= 60 deg | 83.48 | 60.86 | 78.36 | CI, loop, extracted core | met (the idle loop at ss_cold is the worst) |
-| cm_loop_pm: CMFB loop (cm_pm_deg) | >= 45 deg | 70.40 | 64.01 | 67.63 | CI, loop, extracted core | met |
+| offset: worst of 20 mismatch samples (offset_abs_lsb) | <= 0.5 LSB | 0.2395 (sample 14), all 20 samples ran | - | - | CI, offset, extracted core | met |
+| power while converting (power_mw) | <= 1.6 mW | 0.2556 | - | - | CI, power, extracted core | met |
+| mdac_gain: gain error, worst transfer and reading (gain_err_pct) | <= 0.1 % | 0.06439 (set A straight) | 0.02589 | 0.06302 (set A straight) | CI, mdac_gain, extracted core | met |
+| mdac_gain_drawn: the same, signoff/mdac_core.toml | <= 0.1 % | 0.06146 | 0.02549 | 0.05971 | CI, mdac_core, extracted | met |
+| loop_pm: amplify, hold and idle loops (dm_pm_deg) | >= 60 deg | 83.46 | 60.84 | 78.34 | CI, loop, extracted core | met (the idle loop at ss_cold is the worst) |
+| cm_loop_pm: CMFB loop (cm_pm_deg) | >= 45 deg | 70.10 | 63.78 | 67.26 | CI, loop, extracted core | met |
 | bias_startup: settling after the supply ramps (settle_us) | <= 10 us | 0.061 | 0.302 | 0 | CI, startup | met |
 | model_agreement: worst model - transistors over the ten DC points (agree_lsb) | <= 1 LSB | 0 | 0 | 1 (code 508: transistors 509, model 508) | CI, model | met |
 | no_missing_codes: model ramp, each level moved 100 mV either way (missing_codes) | 0 | 0 | 0 | 0 | CI, model | met |
-| sndr (stretch): model, -0.5 dBFS sine, noise estimate (sndr_db) | >= 53 dB | 55.07 | 55.18 | 54.89 | CI, model | met |
+| sndr (stretch): model, -0.5 dBFS sine, noise estimate (sndr_db) | >= 53 dB | 55.05 | 55.22 | 54.86 | CI, model | met |
 | logic_bench: failed checks (failures) | 0 | 0 | | | CI, logic | met |
 | logic_reset: unknown output bits after reset (unknown_outputs) | 0 | 0 | | | CI, logic | met |
 | flow_violations: routing DRC markers and antenna nets (violations) | 0 | 0 | | | CI, flow | met |
 | setup_slack, hold_slack: routed sequencer, slow and fast corners, 5 % derate | >= 0 ns | 158.23 ns, 0.104 ns | | | CI, flow | met |
-| design: model INL, DNL (no noise, 16 samples a code) | - | 0.053, 0.063 LSB | 0.063, 0.063 | 0.050, 0.063 | CI, model | the ramp resolves 1/16 LSB |
+| design: model INL, DNL (no noise, 16 samples a code) | - | 0.063, 0.063 LSB | 0.050, 0.063 | 0.084, 0.063 | CI, model | the ramp resolves 1/16 LSB |
 | design: OTA DC gain over +-0.32 V a side (gain_db_min) | budget >= 80 dB | 86.97 | 87.04 | 83.57 | sim, ota_gain, 2026-12-25, the OTA with rhigh | met |
 | design: comparator levels, level zero (mV) | budget: error <= 50 mV; 0 +- 10 mV | +-149.75, 0.25 | +150.75 / -150.25, -0.25 | +-149.75, 0.25 | sim, comparator_levels and the model bench's block runs, 2026-12-25 | met |
 
@@ -131,9 +132,9 @@ runs in `make test`; the planted layout fault (one Cf unit on Cs's plate) is cau
 
 The converter's rows (dc_codes, offset, power, mdac_gain, loop_pm, cm_loop_pm) run on this
 extraction (signoff/adc.toml gives the core its layout and extracted netlist); their figures
-on it are in Results (CI of 99d6eb1): dc_codes 0 / 0 / 1 LSB at tt / ss_cold / ff_hot,
-mdac_gain 0.0148 / 0.0067 / 0.0347 %, loop_pm 83.48 / 60.86 / 78.36 deg, cm_loop_pm 70.40 /
-64.01 / 67.63 deg. To get there the clock generator's NOR
+on it are in Results (CI of 5857dd4): dc_codes 0 / 0 / 1 LSB at tt / ss_cold / ff_hot,
+mdac_gain 0.0644 / 0.0259 / 0.0630 %, loop_pm 83.46 / 60.84 / 78.34 deg, cm_loop_pm 70.10 /
+63.78 / 67.26 deg. To get there the clock generator's NOR
 outputs got buffers (the run at ss_cold stopped where a NOR's slow edge was squared) and the
 loop bench's DC servo a lower gain (doc/failures.md, Core and extraction).
 
@@ -171,22 +172,26 @@ runs `make test` with an empty HOME and prints `signoff/pending`.
 
 ## Bench run times
 
-The CI run of 99d6eb1 (8 cores, empty HOME, nothing else running): `.ci/run` took 64.5 min
-wall and 11,701 CPU-s (`/usr/bin/time`): over CI's aim of 30 min, and within the budget of
-12,000 CPU-s for the benches and faults by 2.5 % (signoff/pending, ci_time). The CI run of 9a755fc, with other simulations on the
-machine beside it, took 77 min and 11,867 CPU-s. Of the clean run (ngspice's analysis time):
-dc_codes 989 / 913 / 1,012 CPU-s at tt / ss_cold / ff_hot (156,860 Newton iterations at
-tt, 99 CPU-s a conversion); the offset bench 307 CPU-s a sample on average (three
-conversions), 19 samples and one that stopped; the model bench about 1,070 CPU-s a corner
-(block runs 140 to 155 CPU-s, its ten-point converter run 865 to 929), once more for the
-fault threshold_cap_short; the power bench 652 CPU-s; the flow about 160 CPU-s; the logic
-bench 2 CPU-s. The time a Newton iteration takes varies with the machine's load and from run
-to run: dc_codes at tt took 502 CPU-s for the same 156,860 iterations in a `signoff sim` run
-beside two others (2026-12-25), 989 in this CI run and 1,355 in the loaded one of 9a755fc;
-earlier, one run alone on the machine was slower than the same run in CI (doc/failures.md,
-cost a conversion). No run on a 2-core machine was made. The table of CPU-s against each change is in doc/failures.md (Whole
-converter). Earlier CI runs: feccc78, 19.8 min and 6,975 CPU-s (the core's schematic, no
-model bench); b798c06, 21.9 min and 8,433 CPU-s.
+The CI run of 5857dd4 (8 cores, empty HOME, nothing else running): `.ci/run` took 53.6 min
+wall and 9,030 CPU-s (`/usr/bin/time`, user and system): over CI's aim of 30 min, and within
+the budget of 12,000 CPU-s for the benches and faults by 25 % (signoff/pending, ci_time).
+Of that run (ngspice's analysis time, or the CPU time that the command benches print):
+dc_codes 655 / 625 / 681 CPU-s at tt / ss_cold / ff_hot (156,205 Newton iterations at tt,
+65.5 CPU-s a conversion); the offset bench 212 CPU-s a sample on average (three
+conversions), all 20 samples through; the model bench 571 to 631 CPU-s for its ten-point
+converter run at each corner and 142 to 172 CPU-s for its block runs (the gain deck 100 to
+130 CPU-s, the comparator levels about 41, the OTA's noise 1), once more for the fault
+threshold_cap_short; the power bench 504 CPU-s. The gain deck, with the straight transfers
+(one short and three full conversions), needs 54,839 Newton iterations at ss_cold against
+33,666 before (a run of its deck alone, 2026-12-25). The CI run of 18e1e1b (the same
+circuit) took 51.8 min and 9,426 CPU-s up to the end of signoff/adc.toml, where it failed on
+the pending offset row. The time a Newton iteration takes varies with the machine's load and
+from run to run: dc_codes at tt took 655 CPU-s for 156,205 iterations in this run and 758 in
+that of 18e1e1b, and 989 CPU-s for 156,860 iterations in that of 99d6eb1 (doc/failures.md,
+cost a conversion). No run on a 2-core machine was made. Earlier CI runs: 99d6eb1, 64.5 min
+and 11,701 CPU-s (one offset sample stopped); 9a755fc, with other
+simulations on the machine, 77 min and 11,867 CPU-s; feccc78, 19.8 min and 6,975 CPU-s (the
+core's schematic, no model bench).
 
 ## Layout of the repository
 

@@ -240,18 +240,20 @@ them (bench, corner, schematic unless said).
   | circuit of 2026-12-24 before the tail bleeder, trtol 1 | dc_codes ff_hot | 1282 | 128.2 | 312,036 |
   | commit 3995e79, trtol 1, in CI (8 runs at once) | dc_codes tt | 1815 | 181.5 | not read |
   | commit 3995e79, trtol 1, in CI (8 runs at once) | dc_codes ff_hot | 1765 | 176.5 | not read |
-| commit 6a00a12 (no comparator delay chain), xtrtol 7, 9 runs at once | dc_codes tt | 817 | 81.7 | 151,660 |
-| commit 6a00a12, xtrtol 7, 9 runs at once | dc_codes ss_cold | 777 | 77.7 | 140,173 |
-| commit 6a00a12, xtrtol 7, 9 runs at once | dc_codes ff_hot | 845 | 84.5 | 158,397 |
-| commit 6a00a12, xtrtol 7, in CI (8 runs at once) | dc_codes tt | 718 | 71.8 | 151,660 |
-| commit 6a00a12, xtrtol 7, in CI (8 runs at once) | dc_codes ss_cold / ff_hot | 632 / 728 | 63.2 / 72.8 | 140,173 / 158,397 |
-| commit 6a00a12, xtrtol 7, no other run of the project on the machine | dc_codes tt | 859 | 85.9 | 151,660 |
-| commit b798c06 (the same circuit), in CI (8 runs at once) | dc_codes tt / ss_cold / ff_hot | 773 / 699 / 818 | 77.3 / 69.9 / 81.8 | 151,660 / 140,173 / 158,397 |
-| commit feccc78 (rhigh, the idle switches' off twins), in CI (8 runs at once) | dc_codes tt / ss_cold / ff_hot | 596 / 549 / 615 | 59.6 / 54.9 / 61.5 | 151,825 / 140,406 / 158,441 |
-| the drawn core's merged extraction in place of its schematic, signoff sim (3 runs at once) | dc_codes tt / ff_hot | 569 / 582 | 56.9 / 58.2 | 146,584 / 150,434 |
-| commit 3b8fc58 (the extraction in the converter's rows, the clock generator's NORs buffered), signoff sim (3 runs at once; ngspice's elapsed time) | dc_codes tt / ss_cold / ff_hot | 502 / 469 / 516 | 50.2 / 46.9 / 51.6 | 156,860 / 147,007 / 159,876 |
-| commit 9a755fc, in CI with other simulations on the machine (up to 27 ngspice runs on 8 cores) | dc_codes tt / ss_cold / ff_hot | 1355 / 1284 / 1367 | 135.5 / 128.4 / 136.7 | 156,860 / 147,007 / 159,876 |
-| commit 99d6eb1 (the same circuit), in CI (8 runs at once, nothing else) | dc_codes tt / ss_cold / ff_hot | 989 / 913 / 1012 | 98.9 / 91.3 / 101.2 | 156,860 / 147,007 / 159,876 |
+  | commit 6a00a12 (no comparator delay chain), xtrtol 7, 9 runs at once | dc_codes tt | 817 | 81.7 | 151,660 |
+  | commit 6a00a12, xtrtol 7, 9 runs at once | dc_codes ss_cold | 777 | 77.7 | 140,173 |
+  | commit 6a00a12, xtrtol 7, 9 runs at once | dc_codes ff_hot | 845 | 84.5 | 158,397 |
+  | commit 6a00a12, xtrtol 7, in CI (8 runs at once) | dc_codes tt | 718 | 71.8 | 151,660 |
+  | commit 6a00a12, xtrtol 7, in CI (8 runs at once) | dc_codes ss_cold / ff_hot | 632 / 728 | 63.2 / 72.8 | 140,173 / 158,397 |
+  | commit 6a00a12, xtrtol 7, no other run of the project on the machine | dc_codes tt | 859 | 85.9 | 151,660 |
+  | commit b798c06 (the same circuit), in CI (8 runs at once) | dc_codes tt / ss_cold / ff_hot | 773 / 699 / 818 | 77.3 / 69.9 / 81.8 | 151,660 / 140,173 / 158,397 |
+  | commit feccc78 (rhigh, the idle switches' off twins), in CI (8 runs at once) | dc_codes tt / ss_cold / ff_hot | 596 / 549 / 615 | 59.6 / 54.9 / 61.5 | 151,825 / 140,406 / 158,441 |
+  | the drawn core's merged extraction in place of its schematic, signoff sim (3 runs at once) | dc_codes tt / ff_hot | 569 / 582 | 56.9 / 58.2 | 146,584 / 150,434 |
+  | commit 3b8fc58 (the extraction in the converter's rows, the clock generator's NORs buffered), signoff sim (3 runs at once; ngspice's elapsed time) | dc_codes tt / ss_cold / ff_hot | 502 / 469 / 516 | 50.2 / 46.9 / 51.6 | 156,860 / 147,007 / 159,876 |
+  | commit 9a755fc, in CI with other simulations on the machine (up to 27 ngspice runs on 8 cores) | dc_codes tt / ss_cold / ff_hot | 1355 / 1284 / 1367 | 135.5 / 128.4 / 136.7 | 156,860 / 147,007 / 159,876 |
+  | commit 99d6eb1 (the same circuit), in CI (8 runs at once, nothing else) | dc_codes tt / ss_cold / ff_hot | 989 / 913 / 1012 | 98.9 / 91.3 / 101.2 | 156,860 / 147,007 / 159,876 |
+  | commit 18e1e1b (the OTA's VSS shield track), in CI (8 runs at once, nothing else) | dc_codes tt / ss_cold / ff_hot | 758 / 687 / 785 | 75.8 / 68.7 / 78.5 | 156,205 / 148,592 / 163,491 |
+  | commit 5857dd4 (the same circuit), in CI (8 runs at once, nothing else) | dc_codes tt / ss_cold / ff_hot | 655 / 625 / 681 | 65.5 / 62.5 / 68.1 | 156,205 / 148,592 / 163,491 |
 
   xtrtol 7 is the one large lever: with the comparators' delay chain gone (above) the
   converter runs take it without stopping, and a ten-conversion run needs 2.09 times fewer
