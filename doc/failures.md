@@ -684,8 +684,8 @@ extraction, one bench at one corner unless stated).
   right with it at every corner. A clock generator without slow RC edges (a chain of fast
   stages) is the mend not yet made; the 125u point was not run through the converter.
 - **The MDAC gain missed 0.1 % at ss_cold in the transfers that sample OUT straight.** A
-  whole-converter run at ss_cold on the extraction (ten code centres, two conversions each)
-  fitted set A in cycles 3, 5, 7 at 0.130 % (gain 1.99740) and set B in 4, 6, 8 at 0.053 %,
+  whole-converter run at ss_cold on the extraction (ten code centres, two conversions each;
+  made outside this project's records and not repeated here) fitted set A in cycles 3, 5, 7 at 0.130 % (gain 1.99740) and set B in 4, 6, 8 at 0.053 %,
   while the gain bench, which fitted only cycle 1 (from VIN) and the crossed cycle 2, read
   0.0067 %. The gain bench now fits both sets' straight transfers too (benches/gain_fit.ctl,
   three full conversions to cycle 8) and read 0.11545 % at ss_cold on this circuit (set A
@@ -698,18 +698,20 @@ extraction, one bench at one corner unless stated).
   set's bottom plates sat 0.2 to 0.6 mV above OUT, the lag of an RC behind a moving node:
   OUT's common mode fell at about 0.14 mV/ns (0.592 V at 80 ns to 0.575 V at 200 ns into the
   phase), and the plate on the side nearer 0.54 V, where the sampling TG's on-resistance
-  peaks (16.2 kOhm for the 4u/8u TG at ss_cold, 0.6 kOhm at 0.3 V), lagged most, so the
+  peaks (16.2 kOhm for the 4u/8u TG at ss_cold, 0.7 kOhm at 0.3 V; DC sweep of the TG), lagged most, so the
   common-mode slew became a differential error of the residue's sign. The common mode moved
   because of a kick the SC-CMFB took in every phase A: in the drawn OTA the CMS-side plate of
   the switched set SA (xota_sa2) ran beside the PH_B track over 108 um (10.4 fF); each PH_B fall,
   after SA's reset switches opened and before SA joined CMS, pulled that plate from 0.55 V to
   0.37 V (about 11 fC), which SA then put on CMS; the CM loop answered by moving OUT's common
-  mode by some 30 mV, which relaxed through the 1 MOhm sense resistors with about 120 ns. On
+  mode by some 30 mV, which relaxed only through the 1 MOhm sense resistors and the next
+  switched-capacitor refresh: OUT's common mode less CMS was 32 mV at 80 ns and still 16 mV
+  at the sampling edge. On
   the schematic the plate moved +72 mV and OUT's common mode stayed within 0.4 mV over the
   last 120 ns of phase A, with no plate lag (straight transfers 0.036 %). Tried in the bench copy: the coupling moved to VSS in the extracted
-  netlist (straight transfers 0.022 %); sense resistors of 250 kOhm (0.031 %; about 0.8 dB of
-  OTA gain at the fast, hot, low-supply crossing, where ota_gain keeps 0.47 dB over its
-  80 dB budget), and of 4 and 10 MOhm (0.061 and 0.040 %, with OUT's common mode 50 to 60 mV
+  netlist (straight transfers 0.022 %); sense resistors of 250 kOhm (0.031 %; by estimate, not run,
+  about 0.8 dB of OTA gain at the fast, hot, low-supply crossing, where ota_gain keeps
+  0.47 dB over its 80 dB budget), and of 4 and 10 MOhm (0.061 and 0.040 %, with OUT's common mode 50 to 60 mV
   above VCMO). Fix: in the OTA's channel a VSS track between the phase lines and the
   switched-capacitor nodes (12 tracks at a 0.72 um pitch in place of 11 at 0.8 um, the cell's
   size unchanged; layout/ota.tcl): SA2 to PH_B 0.165 fF; DRC and LVS of the core pass. On the
@@ -719,12 +721,13 @@ extraction, one bench at one corner unless stated).
   78.34 deg and cm_loop_pm 70.10 / 63.78 / 67.26 deg.
   Left: at tt and ff_hot set A's straight transfer reads gain 2.0012 to 2.0013 (0.064 %),
   with an error of the sample's sign of about 0.3 mV at the output that is not a settling
-  error (plates within 4 uV of OUT, OUT within 1 uV over the last 20 ns of amplify). On the
+  error (extraction: the plates within 4 uV of OUT at the sampling edge; schematic: OUT
+  within 1 uV over the last 20 ns of amplify). On the
   schematic at tt the same transfer reads 2.00215 (0.108 %); with the top-plate switches
   ideal it reads 2.00113, with the OUT-side sampling switches ideal 2.00083, with ideal
-  references or without the comparators' load unchanged (bench copies, 2026-12-25): charge
-  injection of the sampling switches, whose split follows their signal-dependent resistance.
-  Not mended; the drawn core's wiring capacitance halves it.
+  references or without the comparators' load unchanged (bench copies, 2026-12-25): the
+  sampling switches take part (their charge injection or their signal-dependent resistance);
+  not traced further and not mended. On the extraction it is about 0.6 of the schematic's.
 - **The loop bench's operating point failed on the extraction at ss_cold** (amp_b_neg: gmin
   and source stepping failed, the transient operating point held 0.246 V for -0.6 V; CI-like
   run, 2026-12-25). Cause: the bench's DC servo of the held residue had a DC gain of 5e5
