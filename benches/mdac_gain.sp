@@ -1,20 +1,26 @@
 * Tolvern -- mdac_gain: gain of the MDAC core's two capacitor sets, fitted over the full residue range
 * mdac_core on transistors, biased from the bias block, VCM/VCMI/VCMO from cmref, its switch
 * gates from kit cells as in swdrv; set A from the unity-gain idle into 1B, set B through the
-* crossed cycle-2 transfer from about +-0.56 V held, and each set sampling OUT straight in cycles 3 to
-* 8 (Design review of the Tolvern plan, R1, R2, R5, R13). Figures (benches/gain_fit.ctl):
+* crossed cycle-2 transfer from about +-0.56 V held, and each set sampling OUT straight in
+* cycles 3 to 8 (Design review of the Tolvern plan, R1, R2, R5, R13). Figures (gain_fit.ctl):
 * gain_err_pct (worst transfer and reading, % of 2), gain_a, gain_b, fit_resid_pct,
 * cycle1_offset_mv, each fit's gain and offset; iota_ua.
 * Conversions: nshort short ones (cycles 9B to 3A: gain points of cycles 1 and 2), then nfull
 * full ones (9B to 9A: cycles 1 to 8, of which 3 to 8 sample OUT straight); each skips from its
 * last phase A to the next 9B, out of a hold into the idle, as the converter does.
 * Inputs: vin0 (short; d1 = 0) and the full conversions' vin1, vin2 (cycle-1 residues of
-* about -+0.56 V for set B's crossed transfer) and vin3. Their residues (ideal comparators at
-* +-Vref/4, each reading at least 20 mV from a comparator level) give each set nine samples of
-* OUT taken straight: set A -0.53 to +0.53 V, set B -0.46 to +0.46 V, most of them within
-* 0.13 V of zero and digit-0 samples on both sides of it (set A -0.09, -0.06, +0.06, +0.13 V;
-* set B -0.13, -0.13, -0.03, +0.03, +0.13 V), where a sample taken from an output whose common mode still moves is
-* worst: the sampling switches' on-resistance differs most between the sides there.
+* about -+0.56 V for set B's crossed transfer) and vin3. In the ideal chain (gain 2, no
+* offset, comparators at +-Vref/4) their residues give each set nine samples of OUT taken
+* straight, each at least 20 mV from a comparator level: set A -0.53 to +0.53 V, set B -0.46
+* to +0.46 V, most of them within 0.13 V of zero, with digit-0 samples on both sides of it
+* (set A -0.09, -0.06, +0.06, +0.13 V; set B -0.13, -0.13, -0.03, +0.03, +0.13 V), where a
+* sample taken from an output whose common mode still moves is worst: the sampling
+* switches' on-resistance differs most between the sides there. The circuit's own gain and
+* offset, doubled each cycle, move the cycle-7 and cycle-8 samples by up to about 40 mV (in
+* the CI run of 5857dd4 the second conversion's cycle-8 sample read 0.168 V at ff_hot, digit
+* +1, and 0.146 V at ss_cold, digit 0); the fits take the digits as applied, so they hold.
+* The input source below is written for this order: one short conversion, then three full
+* ones (nshort 1, nfull 3).
 
 .param tcyc=400n t0=200n
 .param vrefpv=0.9 vrefnv=0.3 vcmv=0.6
@@ -45,8 +51,8 @@ Xbias vdd 0 iota bias
 Viota iota ibias 0
 
 * input: differential about VCM's nominal 0.6 V, each side behind 100 ohm; input k from
-* 100 ns into slot 1 of conversion k-1 (conversion k starts at slot 4 k while short, then
-* every nlast + 2 slots)
+* 100 ns into slot 1 of conversion k-1 (for nshort 1 and nfull 3: conversion 1 starts at
+* slot 4, each full one nlast + 2 slots after the one before)
 .param ta={t0 + tcyc + 100n}
 .param tb={ta + 4*tcyc} tc3={tb + (nlast+2)*tcyc}
 Vid vid 0 pwl(0 {vin0} {ta} {vin0} {ta+5n} {vin1}

@@ -380,6 +380,16 @@ held where 0.584 V was left, gain error 97 % at tt, before it was fixed.
 - Fix: .nodeset on the OTA's nodes, those on the PMOS side relative to VDD; 26 iterations
   at tt, no stepping at any corner.
 
+### Gain fit: the straight transfers' spread check failed a test
+- **The known-answer test with set B's hold slope at 0.9985 printed no gain.** The gain fit
+  requires each fit's ideal outputs to spread over more than 0.2 V rms; the straight
+  transfers' outputs, most of them digit-0 samples near zero, spread over about 0.23 V rms
+  in the ideal chain, and a 0.15 % slope, doubled each cycle, moved enough late samples to
+  take set B's straight fit under 0.2 V (tests/gain_fit.test, 2026-12-25). Cause: a spread
+  sized for the cycle-1 and cycle-2 fits, whose inputs span the full range. Fix: the
+  straight fits need 0.1 V rms (and at least 3 points); the cycle-1 and cycle-2 fits keep
+  0.2 V. At 0.1 V rms a 0.1 mV reading error moves a nine-point fit's gain by about 0.03 %.
+
 ### Gain bench: controls off at the operating point
 - What failed: at the operating point every control of cycle 9B read 0.
 - Cause: the controls compared node values with ==; a node value is solved to a tolerance.
